@@ -1,0 +1,98 @@
+* palcap sense offset
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* sense enable
+vsae saein 0 pwl(0 0 0.5n 0 0.6n {vdd} 2.5n {vdd} 2.6n 0)
+xsaebuf saein sae vdd vss palcap_buf
+
+* data bitlines 50 mV under VDD, split set by alter
+vcm cm 0 {vdd-0.05}
+vhalf blsrc cm dc 0
+vhalfb cm blbsrc dc 0
+rbl blsrc bl 1meg
+rblb blbsrc blb 1meg
+* estimated bitline wire load
+cbl bl 0 22f
+cblb blb 0 22f
+xsense bl blb sae q vdd vss palcap_sense
+* estimated output load
+cq q 0 20f
+
+* replica bitlines, BLB at VDD and BL lowered by the split
+vrtop rtop 0 {vdd}
+vrsplit rtop rblsrc dc 0
+rrbl rblsrc rbl 1meg
+rrblb rtop rblb 1meg
+* estimated bitline wire load
+crbl rbl 0 22f
+crblb rblb 0 22f
+xreplica rbl rblb sae ok vdd vss palcap_sense_replica
+* estimated output load
+cok ok 0 10f
+
+.control
+set num_threads=1
+save v(q) v(ok) v(vdd)
+
+* check that the bracket ends resolve as expected
+let bad = 0
+alter vhalf dc = -0.075
+alter vhalfb dc = -0.075
+alter vrsplit dc = 0
+tran 10p 3n
+let n = length(v(q)) - 1
+let bad = bad + (v(q)[n] gt 0.1*v(vdd)[n]) + (v(ok)[n] gt 0.1*v(vdd)[n])
+set bad = "$&bad"
+destroy all
+alter vhalf dc = 0.075
+alter vhalfb dc = 0.075
+alter vrsplit dc = 0.3
+tran 10p 3n
+let n = length(v(q)) - 1
+let bad = $bad + (v(q)[n] lt 0.9*v(vdd)[n]) + (v(ok)[n] lt 0.9*v(vdd)[n])
+set bad = "$&bad"
+destroy all
+echo bracket_failures = $bad
+
+* bisect both amplifiers together
+let lo = -0.15
+let hi = 0.15
+let rlo = 0
+let rhi = 0.3
+let unresolved = 0
+repeat 14
+  let mid = (lo + hi) / 2
+  let rmid = (rlo + rhi) / 2
+  let half = mid / 2
+  alter vhalf dc = $&half
+  alter vhalfb dc = $&half
+  alter vrsplit dc = $&rmid
+  tran 10p 3n
+  let n = length(v(q)) - 1
+  let qhigh = v(q)[n] gt 0.5*v(vdd)[n]
+  let okhigh = v(ok)[n] gt 0.5*v(vdd)[n]
+  let edge = (abs(v(q)[n] - 0.5*v(vdd)[n]) lt 0.4*v(vdd)[n]) + (abs(v(ok)[n] - 0.5*v(vdd)[n]) lt 0.4*v(vdd)[n])
+  set qhigh = "$&qhigh"
+  set okhigh = "$&okhigh"
+  set edge = "$&edge"
+  setplot const
+  let unresolved = unresolved + $edge
+  if $qhigh
+    let hi = mid
+  else
+    let lo = mid
+  end
+  if $okhigh
+    let rhi = rmid
+  else
+    let rlo = rmid
+  end
+  destroy all
+end
+let offset_mv = 1000 * (lo + hi) / 2
+let skew_mv = 1000 * (rlo + rhi) / 2
+print unresolved offset_mv skew_mv
+.endc

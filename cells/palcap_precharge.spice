@@ -1,0 +1,11 @@
+* palcap_precharge
+.subckt palcap_precharge BL BLB PRE_N VDD
+
+* pull-ups
+* 1.0 um restores 25 fF of bitline from VSS within 1 ns at ss, far inside the 5 ns low phase
+xmp1 BL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2 BLB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* equaliser
+xmp3 BL PRE_N BLB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends palcap_precharge

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete failing case and the plan was changed before any block was designed. A second reading of the plan added the cases C1 and C2. The last column names the test or run that covers each fix, and the README's results table names the runs that have been made so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With its stored 0 tied straight to VSS, the replica cell shows no read bump and draws up to 1.5 times a data cell's current at sf or ss, so one step after the replica passes a data column has only 80 to 100 mV.
+     - Serious
+     - The replica cell holds its 0 through its own pull-down (QB tied to VDD), a dummy write driver loads the replica bitlines, and the replica amplifier's offset is 120 to 150 mV.
+     - The split bench prints ``replica_split_mv`` beside ``split_mv`` at every corner and both temperature ends (row ``bitline_split``).
+   * - R2
+     - A mismatch row with no corners runs at tt only, so the read SNM was never sampled at fs, 85 C.
+     - Serious
+     - Both read SNM rows name all five corners.
+     - ``signoff run`` of ``read_snm_mean``, ``read_snm_sigma`` and the goal ``read_snm_4sigma``.
+   * - R3
+     - A clock edge through an ``adc_bridge`` unknown band fires a Verilog negedge twice, so calibration steps two codes at a time and locks the wrong code.
+     - Serious
+     - Every bridge into the logic switches at VDD/2 with no unknown band, and the macro bench prints the lock code and the calibration cycles.
+     - The macro bench counts a calibration whose cycle count differs from the logic's own (lock code plus 2) as 256 errors. ``benches/cosim.sp`` and the Icarus testbench check the same count.
+   * - R4
+     - A strong pull-up sets the plain cell's critical charge (3.6 uA for each fC at the strike's peak), so the ratio and the absolute target could not both be met.
+     - Serious
+     - Pull-up restoring current of 20 to 30 uA at tt, 12 fF or more of MIM a cell, and pitch grows before the pull-up does.
+     - The qcrit and qcrit_ratio benches at every corner of their rows.
+   * - R5
+     - The ratio row was run at tt only, while ff with low capacitance is its worst case.
+     - Serious
+     - The ratio row runs at all five process corners at 1.8 V and 27 C.
+     - The qcrit_ratio bench at every corner.
+   * - R6
+     - A read that leaves Q unchanged gives a measure no crossing, which keeps its old value.
+     - Moderate
+     - Every read of the macro bench returns the complement of the Q already shown, and the bench prints how many reads it timed.
+     - The macro bench, whose ``reads_timed`` must equal ``reads_planned`` (36). The schedule is checked by ``tests/test_gen_benches.py``.
+   * - R7
+     - The code wrapped from 15 to 0, and a raised FAIL reached no row.
+     - Moderate
+     - The code saturates at 15 with FAIL raised, FAIL counts as 256 errors in the macro bench and voids the split bench's run.
+     - The Icarus testbench (pass at 0, first pass at 15, no pass, reset after lock) and the macro and split benches.
+   * - R8
+     - A read SNM sigma far below the 173.75 mV bound looks to signoff like a missing unit prefix.
+     - Moderate
+     - ``as_printed = ["read_snm_mv"]`` on the snm bench.
+     - ``signoff run`` of ``read_snm_sigma``.
+   * - R9
+     - A 100 ps delay step adds about 240 mV of split, so calibration would lock at code 1 or 2 everywhere.
+     - Moderate
+     - A step of about 40 ps, code 0 ahead of the far-end wordline, a typical lock code of 4 to 10.
+     - The macro and split benches print the lock code, and ``benches/delay.sp`` prints the step.
+   * - R10
+     - The macro bench could take 15 minutes a corner, and CI over an hour.
+     - Moderate
+     - Decks save only what they measure, the macro bench is timed on a short slice first, and planted faults aim at short benches.
+     - The README records the macro bench's CPU time and the CI wall time.
+   * - C1
+     - A decoder that aliases words (address 2 raising row 0, or rows 0 and 2) passes the checkerboard, because aliased words hold the same data in both passes.
+     - Serious
+     - The macro bench samples all 16 wordlines in the middle of every cycle and counts an error for each wordline that is high when it should not be, or low when it should be.
+     - The macro bench (``errors``).
+   * - C2
+     - No bench checks the sense amplifier offset that the 100 mV split relies on. A 40 mV sigma would leave about 18% of macros with a bad column, and the replica's own offset can lock the code early.
+     - Serious
+     - A fixed-seed mismatch bench for palcap_sense and palcap_sense_replica at 1.45 V, with rows on the data amplifier's offset sigma and the replica's skew.
+     - The offset bench (rows ``sense_offset_sigma`` and ``replica_skew`` of the project's configuration).

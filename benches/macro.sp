@@ -61,6 +61,10 @@ vd15 d15_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 482n 0 482.1n {vdd} 5
 xdrv_d15 d15_src d15 vdrv 0 palcap_buf
 
 * macro
+.include ../cells/palcap_core.spice
+.include ../cells/palcap_array.spice
+.include ../cells/palcap_row.spice
+.include ../cells/palcap_replica.spice
 xcore clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 code0 code1 code2 code3 cal ok vdd 0 palcap_core
 * output loads
 cq0 q0 0 20f
@@ -90,9 +94,12 @@ xlogic clk rst_n ok code0 code1 code2 code3 cal ready fail vddl 0 palcap_logic
 .meas tran vdd_current avg i(vvdd) from=1750n to=1910n
 .meas tran power_uw param='-vdd_current * vdd * 1e6'
 
+.options klu
+
 .control
 save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15)
-tran 20p 1930n
+* a 500 ps ceiling on the step, because the default ceiling of one print step makes the run ten times longer
+tran 100p 1930n 0 500p
 let vh = v(vref)[0] / 2
 let errors = 0
 

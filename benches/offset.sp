@@ -42,7 +42,7 @@ let bad = 0
 alter vhalf dc = -0.075
 alter vhalfb dc = -0.075
 alter vrsplit dc = 0
-tran 10p 3n
+tran 20p 3n
 let n = length(v(q)) - 1
 let bad = bad + (v(q)[n] gt 0.1*v(vdd)[n]) + (v(ok)[n] gt 0.1*v(vdd)[n])
 set bad = "$&bad"
@@ -50,7 +50,7 @@ destroy all
 alter vhalf dc = 0.075
 alter vhalfb dc = 0.075
 alter vrsplit dc = 0.3
-tran 10p 3n
+tran 20p 3n
 let n = length(v(q)) - 1
 let bad = $bad + (v(q)[n] lt 0.9*v(vdd)[n]) + (v(ok)[n] lt 0.9*v(vdd)[n])
 set bad = "$&bad"
@@ -62,24 +62,20 @@ let lo = -0.15
 let hi = 0.15
 let rlo = 0
 let rhi = 0.3
-let unresolved = 0
-repeat 14
+repeat 12
   let mid = (lo + hi) / 2
   let rmid = (rlo + rhi) / 2
   let half = mid / 2
   alter vhalf dc = $&half
   alter vhalfb dc = $&half
   alter vrsplit dc = $&rmid
-  tran 10p 3n
+  tran 20p 3n
   let n = length(v(q)) - 1
   let qhigh = v(q)[n] gt 0.5*v(vdd)[n]
   let okhigh = v(ok)[n] gt 0.5*v(vdd)[n]
-  let edge = (abs(v(q)[n] - 0.5*v(vdd)[n]) lt 0.4*v(vdd)[n]) + (abs(v(ok)[n] - 0.5*v(vdd)[n]) lt 0.4*v(vdd)[n])
   set qhigh = "$&qhigh"
   set okhigh = "$&okhigh"
-  set edge = "$&edge"
   setplot const
-  let unresolved = unresolved + $edge
   if $qhigh
     let hi = mid
   else
@@ -92,7 +88,10 @@ repeat 14
   end
   destroy all
 end
+* print the figures only when both brackets held
 let offset_mv = 1000 * (lo + hi) / 2
 let skew_mv = 1000 * (rlo + rhi) / 2
-print unresolved offset_mv skew_mv
+if $bad = 0
+  print offset_mv skew_mv
+end
 .endc

@@ -61,6 +61,10 @@ vd15 d15_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 482n 0 482.1n {vdd} 5
 xdrv_d15 d15_src d15 vdrv 0 palcap_buf
 
 * macro
+.include ../cells/palcap_core.spice
+.include ../cells/palcap_array.spice
+.include ../cells/palcap_row.spice
+.include ../cells/palcap_replica.spice
 xcore clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 code0 code1 code2 code3 cal ok vdd 0 palcap_core
 * output loads
 cq0 q0 0 20f
@@ -86,9 +90,12 @@ vrst rst_src 0 pwl(0 0 65n 0 65.1n {vdd})
 xdrv_rst rst_src rst_n vdrv 0 palcap_buf
 xlogic clk rst_n ok code0 code1 code2 code3 cal ready fail vddl 0 palcap_logic
 
+.options klu
+
 .control
 save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) v(xcore.sae) v(xcore.rbl) v(xcore.rblb) v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15)
-tran 20p 570n
+* a 500 ps ceiling on the step, because the default ceiling of one print step makes the run ten times longer
+tran 100p 570n 0 500p
 let vh = v(vref)[0] / 2
 * lock at the end of the calibration window
 meas tran ready_v find v(ready) at=468n

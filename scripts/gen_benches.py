@@ -131,6 +131,10 @@ def core_instance():
     data = " ".join(f"d{i}" for i in range(16))
     outputs = " ".join(f"q{i}" for i in range(16))
     return ["* macro",
+            ".include ../cells/palcap_core.spice",
+            ".include ../cells/palcap_array.spice",
+            ".include ../cells/palcap_row.spice",
+            ".include ../cells/palcap_replica.spice",
             f"xcore clk en we a0 a1 a2 a3 {data} {outputs} code0 code1 code2 code3 cal ok vdd 0 palcap_core",
             "* output loads",
             *[f"cq{i} q{i} 0 20f" for i in range(16)]]
@@ -182,10 +186,13 @@ def macro_deck():
              f".meas tran vdd_current avg i(vvdd) from={power_from:g}n to={power_to:g}n",
              ".meas tran power_uw param='-vdd_current * vdd * 1e6'",
              "",
+             ".options klu",
+             "",
              ".control",
              "save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) "
              + " ".join(f"v(q{i})" for i in range(16)) + " " + " ".join(f"v(xcore.wl{i})" for i in range(16)),
-             f"tran 20p {edge(last):g}n",
+             "* a 500 ps ceiling on the step, because the default ceiling of one print step makes the run ten times longer",
+             f"tran 100p {edge(last):g}n 0 500p",
              "let vh = v(vref)[0] / 2",
              "let errors = 0",
              "",
@@ -298,10 +305,13 @@ def split_deck():
              "* Written by scripts/gen_benches.py; edit the script, not this deck.",
              "",
              *supplies(), "", *clock_lines(last), "", *drivers(levels), "", *core_instance(), "", *logic, "",
+             ".options klu",
+             "",
              ".control",
              "save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) v(xcore.sae) v(xcore.rbl) v(xcore.rblb) "
              + " ".join(f"v(xcore.bl{i}) v(xcore.blb{i})" for i in range(16)),
-             f"tran 20p {edge(last):g}n",
+             "* a 500 ps ceiling on the step, because the default ceiling of one print step makes the run ten times longer",
+             f"tran 100p {edge(last):g}n 0 500p",
              "let vh = v(vref)[0] / 2",
              *lock_check(cal_end),
              "if locked lt 0.5",

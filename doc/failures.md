@@ -1,0 +1,27 @@
+# Design failures
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix that was made.
+
+## Control block netlist would not load
+ngspice stopped with "device already exists" in palcap_ctrl. The precharge NAND and the inverter after it had been given the same device names (xmnpr1). The inverters of the precharge buffer were renamed xmnbuf1, xmnbuf2 and their PMOS partners.
+
+## Precharge returned only 38 ps after the wordline fell
+The first control block released precharge three inverters after WLEN fell, which at tt left 38 ps between the wordline crossing VDD/2 and PRE_N falling. Precharge could then fight a cell whose access device was still on. Two more inverters with 0.5 um channels were added to the release chain, which gives 420 ps at tt and 890 ps at ss (scratch run of palcap_ctrl, palcap_decoder and one row).
+
+## Calibration logic outputs unknown while reset was held from time zero
+An rst_n that is already low at time zero gives the asynchronous-reset flops no edge in Icarus, so every output stayed x until the first clock edge. The outputs are now gated with rst_n. The Icarus testbench case reset_from_zero catches it (201 errors without the gating).
+
+## Calibration reads left the first bench read without a known Q
+CAL was high throughout reset, so the macro could take no write before calibration, and calibration read a word whose contents came from the supply ramp. The first read after calibration could then leave Q unchanged and go untimed. CAL now stays low until the synchronised reset release, the macro bench writes the calibration word while reset is held, and the Icarus testbench checks that CAL is low in reset.
+
+## Comparison operators in ngspice control blocks
+Inside .control, `>` is read as an output redirect ("ambiguous output redirect"). The decks use gt, lt and ne.
+
+## Icarus unknown test on a concatenation
+Icarus 13 returns 1 for `$isunknown` of a concatenation even when every bit is known. The testbench uses a reduction XOR compared with x.
+
+## PWL repeat time
+An ngspice PWL `r=` time must equal one of the listed points, or the run stops with an error. The cosimulation deck lists a point at 0.1 ns.
+
+## Read static noise margin at -40 C
+At -40 C the two butterfly curves run within about 2 mV of each other near the metastable point and can cross five times, so the first snm deck, which counted crossings, failed on 28 of 200 samples. The deck now searches between the first and the last sign change of the difference, which is robust to the extra crossings.

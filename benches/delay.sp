@@ -5,12 +5,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * sixteen input pulses, the code counts up while IN is low
-vin ins 0 pulse(0 {vdd} 1n 100p 100p 3.4n 8n)
+vin ins 0 pulse(0 {vdd} 1n 100p 100p 3.9n 16n)
 xinbuf ins in vdd vss palcap_buf
-vc0 c0s 0 pulse(0 {vdd} 7.5n 100p 100p 7.9n 16n)
-vc1 c1s 0 pulse(0 {vdd} 15.5n 100p 100p 15.9n 32n)
-vc2 c2s 0 pulse(0 {vdd} 31.5n 100p 100p 31.9n 64n)
-vc3 c3s 0 pulse(0 {vdd} 63.5n 100p 100p 63.9n 128n)
+vc0 c0s 0 pulse(0 {vdd} 13n 100p 100p 15.9n 32n)
+vc1 c1s 0 pulse(0 {vdd} 29n 100p 100p 31.9n 64n)
+vc2 c2s 0 pulse(0 {vdd} 61n 100p 100p 63.9n 128n)
+vc3 c3s 0 pulse(0 {vdd} 125n 100p 100p 127.9n 256n)
 xc0buf c0s c0 vdd vss palcap_buf
 xc1buf c1s c1 vdd vss palcap_buf
 xc2buf c2s c2 vdd vss palcap_buf
@@ -23,7 +23,7 @@ cout out 0 10f
 .control
 set num_threads=1
 save v(in) v(out) v(vdd)
-tran 5p 129n
+tran 5p 257n
 
 * time every code on both edges
 let half = v(vdd)[0] / 2

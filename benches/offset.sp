@@ -12,8 +12,10 @@ xsaebuf saein sae vdd vss palcap_buf
 vcm cm 0 {vdd-0.05}
 vhalf blsrc cm dc 0
 vhalfb cm blbsrc dc 0
-rbl blsrc bl 1meg
-rblb blbsrc blb 1meg
+* The amplifier samples the bitlines at the SAE edge and its pass devices leak into them before,
+* so 10 kohm holds each bitline at its source (0.2 ns settling) and keeps the leakage drop negligible.
+rbl blsrc bl 10k
+rblb blbsrc blb 10k
 * estimated bitline wire load
 cbl bl 0 22f
 cblb blb 0 22f
@@ -24,8 +26,8 @@ cq q 0 20f
 * replica bitlines, BLB at VDD and BL lowered by the split
 vrtop rtop 0 {vdd}
 vrsplit rtop rblsrc dc 0
-rrbl rblsrc rbl 1meg
-rrblb rtop rblb 1meg
+rrbl rblsrc rbl 10k
+rrblb rtop rblb 10k
 * estimated bitline wire load
 crbl rbl 0 22f
 crblb rblb 0 22f

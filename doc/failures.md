@@ -25,3 +25,12 @@ An ngspice PWL `r=` time must equal one of the listed points, or the run stops w
 
 ## Read static noise margin at -40 C
 At -40 C the two butterfly curves run within about 2 mV of each other near the metastable point and can cross five times, so the first snm deck, which counted crossings, failed on 28 of 200 samples. The deck now searches between the first and the last sign change of the difference, which is robust to the extra crossings.
+
+## Calibration locked at code 1
+The first delay line started from WLEN and took 65 ps a step. WLEN itself comes about 500 ps after CLK, behind the precharge release, and the decoder adds only about 150 ps, so code 0 fired SAE 260 ps after the wordline and the first 10-cycle slice of the macro bench at tt locked code 1. The delay line now starts from CLK, its stages are skewed for the rising edge (42.7 ps a step at tt, 84 ps at ss in `benches/delay.sp`), and the WLEN driver has two more stages. Code 0 now fires SAE 250 ps before the wordline crosses VDD/2, and the slice locks code 6 at tt.
+
+## Macro bench too slow for its budget
+The sky130 transistor models set rbodymod = 1, so every MOSFET adds three body nodes and the macro has 17,294 equations. With the default ceiling of one print step (20 ps) a 100 ns stretch took hours. The deck now sets a 500 ps ceiling and the KLU solver, and the sign-off configuration sets bypass = 1, which skips the evaluation of devices whose bias has not moved (193 s for the first 230 ns at tt, against 255 s without it).
+
+## Replica amplifier passed before the wordline rose
+The first amplifiers were latches over an NMOS input pair whose gates sat on the bitlines. A bitline falls by about 4 mV each picosecond at tt, and that amplifier kept integrating the difference for about 100 ps after SAE, so in the macro slice the replica passed with SAE 40 ps ahead of the wordline and only 14 mV of split at the SAE edge, although its static skew was 168 mV. Both amplifiers are now latches that take the bitlines through PMOS pass devices until SAE rises and then regenerate from the frozen split, so the split at the SAE edge is what they decide on. The replica's skew comes from a 0.54 um channel on one latch NMOS against 0.3 um on the other (152 mV at tt and 138 mV at ss, both at 1.45 V, in `benches/offset.sp`).

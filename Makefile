@@ -4,6 +4,9 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
+# Each whole-macro ngspice run holds about 2.6 GB, so the job count is set by free memory as well as cores
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3200000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
+
 .PHONY: all rtl decks demo test own-tests signoff pending capcompare clean
 
 all: rtl decks
@@ -24,8 +27,8 @@ own-tests: rtl decks
 
 signoff: rtl decks
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $$(nproc) || exit 1; \
+	  echo "== signoff run $$config with $(JOBS) jobs"; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 pending:

@@ -123,8 +123,9 @@ if cal_cycles ne code + 2
 end
 
 * wordlines: exactly the addressed one rises in every access
-* wl_expect holds the addressed row of each cycle, -1 for none, and -2 where only row 0 may rise
-compose wl_expect values -1 0 -2 -2 -2 -2 -2 -2 -2 -2 -2 -2 -2 -2 -2 -2 -2 -2 -2 -2 -2 -2 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 1 0 3 2 5 4 7 6 9 8 11 10 13 12 15 14 4 4 7 7 8 8 11 11 -1
+* wl_expect holds the addressed row of each cycle, 16 for none, and 17 where only row 0 may rise.
+* compose reads a value list with negative numbers as subtractions, so the codes stay positive.
+compose wl_expect values 16 0 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 1 0 3 2 5 4 7 6 9 8 11 10 13 12 15 14 4 4 7 7 8 8 11 11 16
 let cycle = 0
 while cycle lt 95
   let t = 35e-9 + cycle * 20e-9
@@ -138,7 +139,7 @@ while cycle lt 95
       end
     else
       if wl_level gt vh
-        if want ne -2 or row ne 0
+        if want ne 17 or row ne 0
           let errors = errors + 1
         end
       end

@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A 100 ps delay step adds about 240 mV of split, so calibration would lock at code 1 or 2 everywhere.
      - Moderate
      - A step of about 40 ps, code 0 ahead of the far-end wordline, a typical lock code of 4 to 10.
-     - The macro and split benches print the lock code, and ``benches/delay.sp`` prints the step.
+     - The macro and split benches print the lock code at every corner, and ``benches/delay.sp`` prints the step (the project's row ``delay_step``, 35 to 50 ps at tt).
    * - R10
      - The macro bench could take 15 minutes a corner, and CI over an hour.
      - Moderate

@@ -16,6 +16,11 @@ copy="$out/rail"
 mkdir -p "$copy"
 (cd "$root" && tar --exclude=./build --exclude=./.git -cf - .) | (cd "$copy" && tar -xf -)
 cp "$root/tests/cases/palcap_cell_rail.spice" "$copy/cells/palcap_cell.spice"
-(cd "$copy" && signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner tt --out "$out/rail_runs") | tee "$out/rail.log"
+# The rail copy is expected to miss qcrit_ratio, so only its printed figures are required.
+(cd "$copy" && signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner tt --out "$out/rail_runs") | tee "$out/rail.log" || true
 
-grep -h "qcrit" "$out/across.log" "$out/rail.log"
+# Report both, and fail if either run printed no figure
+for log in "$out/across.log" "$out/rail.log"; do
+  grep -q "qcrit_fc=" "$log" && grep -q "ratio=" "$log" || { echo "capcompare: no figures in $log" >&2; exit 1; }
+done
+grep -h "qcrit_fc=\|ratio=" "$out/across.log" "$out/rail.log"

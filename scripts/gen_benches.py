@@ -6,6 +6,10 @@ import sys
 from pathlib import Path
 
 PERIOD_NS = 20.0
+
+# wordline codes of the per-cycle check, beside rows 0 to 15
+WL_NONE = 16
+WL_ROW0_MAY_RISE = 17
 FIRST_EDGE_NS = 30.0
 SETUP_NS = 8.0
 CAL_CYCLES = 20
@@ -208,16 +212,17 @@ def macro_deck():
              "end",
              "",
              "* wordlines: exactly the addressed one rises in every access",
-             "* wl_expect holds the addressed row of each cycle, -1 for none, and -2 where only row 0 may rise",
+             "* wl_expect holds the addressed row of each cycle, 16 for none, and 17 where only row 0 may rise.",
+             "* compose reads a value list with negative numbers as subtractions, so the codes stay positive.",
              ]
     expected = []
     for cycle in range(last):
         if cycle in access:
             expected.append(access[cycle][1])
         elif 2 <= cycle < cal_end:
-            expected.append(-2)
+            expected.append(WL_ROW0_MAY_RISE)
         else:
-            expected.append(-1)
+            expected.append(WL_NONE)
     wordlines = " ".join(f"xcore.wl{row}" for row in range(16))
     outputs = " ".join(f"q{bit}" for bit in range(16))
     bits = [(data >> bit) & 1 for _, _, data in reads for bit in range(16)]
@@ -235,7 +240,7 @@ def macro_deck():
               "      end",
               "    else",
               "      if wl_level gt vh",
-              "        if want ne -2 or row ne 0",
+              f"        if want ne {WL_ROW0_MAY_RISE} or row ne 0",
               "          let errors = errors + 1",
               "        end",
               "      end",

@@ -66,7 +66,10 @@ class Decks(unittest.TestCase):
             (copy / "scripts/gen_benches.py").write_text((ROOT / "scripts/gen_benches.py").read_text())
             subprocess.run([sys.executable, str(copy / "scripts/gen_benches.py")], check=True, capture_output=True)
             deck = copy / "benches/macro.sp"
-            deck.write_text(deck.read_text().replace("tran 20p", "tran 40p"))
+            text = deck.read_text()
+            edited = text.replace("\ntran 100p", "\ntran 200p")
+            self.assertNotEqual(edited, text)
+            deck.write_text(edited)
             done = subprocess.run([sys.executable, str(copy / "scripts/gen_benches.py"), "--check"], capture_output=True, text=True)
             self.assertNotEqual(done.returncode, 0)
             self.assertIn("macro.sp", done.stderr)
@@ -74,3 +77,41 @@ class Decks(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ComposedTables(unittest.TestCase):
+    """The macro deck's tables, as ngspice itself reads them."""
+
+    def lengths(self, compose_lines):
+        # Run each compose line through ngspice and read back the vector lengths
+        names = [line.split()[1] for line in compose_lines]
+        deck = ["compose check", "v1 a 0 1", "r1 a 0 1k", ".control", *compose_lines]
+        for name in names:
+            deck += [f"let size_{name} = length({name})", f"echo length {name} = $&size_{name}"]
+        deck += [".endc", ".end", ""]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "check.sp"
+            path.write_text("\n".join(deck))
+            result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
+        found = {}
+        for line in result.stdout.splitlines():
+            if line.startswith("length "):
+                _, name, _, value = line.split()
+                found[name] = int(float(value))
+        self.assertEqual(sorted(found), sorted(names), result.stdout + result.stderr)
+        return found
+
+    def test_tables_keep_every_value(self):
+        lines = [line for line in (ROOT / "benches" / "macro.sp").read_text().splitlines() if line.startswith("compose ")]
+        self.assertEqual(len(lines), 3)
+        found = self.lengths(lines)
+        for line in lines:
+            self.assertEqual(found[line.split()[1]], len(line.split()) - 3, line[:60])
+        self.assertEqual(found["wl_expect"], 95)
+        self.assertEqual(found["read_cycle"], 36)
+        self.assertEqual(found["q_expect"], 36 * 16)
+
+    def test_negative_values_are_merged(self):
+        # A negative value after another value is read as a subtraction, the trap the codes avoid
+        found = self.lengths(["compose trap values 16 -2 3"])
+        self.assertEqual(found["trap"], 2)

@@ -23,7 +23,40 @@ PALCAP is a 16-word by 16-bit radiation-tolerant SRAM macro on SKY130 for a spac
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout exists yet) and was printed by `signoff sim` on 2026-12-23 with the command in the last column, from the committed sources. `make test` runs every row at every corner, and leaves the whole table in `build/signoff/palcap/spec/table.md`.
+
+| Figure | Limit | Result | Conditions | Run |
+|---|---|---|---|---|
+| Wrong bits, whole macro (function_tt) | 0 | MACRO_ERRORS | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml macro --corner tt` |
+| Lock code, calibration cycles | code 4 to 10 | MACRO_CODE | tt, 1.8 V, 27 C | same run |
+| Timed reads | 36 planned | MACRO_READS | tt, 1.8 V, 27 C | same run |
+| Read access, CLK to slowest Q | at most 8 ns | MACRO_ACCESS | tt, 1.8 V, 27 C | same run |
+| Supply power, alternating reads and writes | at most 400 uW | MACRO_POWER | tt, 1.8 V, 27 C | same run |
+| Bitline split at SAE, worst column | at least 100 mV | 485.8 mV (replica 420.9 mV, code 7) at 85 C, 656.7 mV at -40 C | tt, 1.45 V | `signoff sim signoff/palcap.toml split --corner tt` |
+| Bitline split at SAE, worst column | at least 100 mV | 427.6 mV (replica 377.5 mV, code 6) at 85 C, 634.9 mV at -40 C | ss, 1.45 V | `signoff sim signoff/palcap.toml split --corner ss` |
+| Critical charge, worst node and state | at least 12 fC | 44.24 fC | tt, 1.45 V, 85 C | `signoff sim signoff/palcap.toml qcrit --corner tt` |
+| Critical charge over the plain cell | at least 2 | 3.33 (57.70 fC against 17.35 fC) | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml qcrit_ratio --corner tt` |
+| Read SNM, mean and sigma of 100 samples | mean at least 30 mV | 308.4 mV, sigma 7.9 mV (85 C); 309.3 mV, sigma 7.7 mV (-40 C) | tt, 1.45 V | `signoff sim signoff/palcap.toml snm --corner tt --samples 100` |
+| Sense amplifier offset, sigma of 30 samples | at most 15 mV | 8.51 mV | tt, 1.45 V, 27 C | `signoff sim signoff/palcap.toml offset --corner tt --at vdd=1.45 --samples 30` |
+| Replica amplifier skew, smallest of 30 samples | at least 120 mV | 143.4 mV | tt, 1.45 V, 27 C | same run |
+| Delay step, mean of 15 | 35 to 50 ps | 42.0 ps (code 0 at 400 ps, code 15 at 1031 ps) | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml delay --corner tt` |
+| Calibration cycles for a first pass at code 5 | 8 | 8 | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml cosim --corner tt` |
+| Hold leakage, clock stopped | at most 1 uA at ff (stretch) | 0.043 uA | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml leak --corner tt` |
+
+### Capacitor connection
+
+The two capacitors of a cell can be taken across Q and QB, or from each node to a rail. The drawn plates are the same either way, so the two were compared on equal capacitance with `make capcompare` on 2026-12-23, which runs the qcrit benches at tt on the product cell and on `tests/cases/palcap_cell_rail.spice`, a copy with the top plates on VSS.
+
+| Connection | Critical charge, 1.45 V, 85 C | Ratio over the plain cell, 1.8 V, 27 C |
+|---|---|---|
+| Across Q and QB (palcap_cell) | 44.24 fC | 3.33 |
+| Each node to VSS | 22.76 fC | 1.75 |
+
+A strike must move a node by about VDD against a capacitor across the nodes, but by only about VDD/2 against one to a rail, so palcap_cell keeps the connection across the nodes.
+
+### Run time
+
+RUNTIME_TEXT
 
 ## Commands
 

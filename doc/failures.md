@@ -34,3 +34,15 @@ The sky130 transistor models set rbodymod = 1, so every MOSFET adds three body n
 
 ## Replica amplifier passed before the wordline rose
 The first amplifiers were latches over an NMOS input pair whose gates sat on the bitlines. A bitline falls by about 4 mV each picosecond at tt, and that amplifier kept integrating the difference for about 100 ps after SAE, so in the macro slice the replica passed with SAE 40 ps ahead of the wordline and only 14 mV of split at the SAE edge, although its static skew was 168 mV. Both amplifiers are now latches that take the bitlines through PMOS pass devices until SAE rises and then regenerate from the frozen split, so the split at the SAE edge is what they decide on. The replica's skew comes from a 0.54 um channel on one latch NMOS against 0.3 um on the other (152 mV at tt and 138 mV at ss, both at 1.45 V, in `benches/offset.sp`).
+
+## Slow sense enable let the amplifiers decide on the common mode
+With the isolating amplifiers the SAE driver of the control block (a 2/4 inverter into about 140 fF) rose in about 450 ps. The tails conducted while the pass devices were still on, so at code 8 the replica latch resolved the wrong way with 620 mV on its bitlines. SAE now has a tapered three-stage driver ending in 6/12 um.
+
+## Calibration locked at code 12
+Even with a sharp SAE, the replica's sense nodes trail their bitline through the 1 um pass device by roughly the bitline slope times the node's time constant, about 150 mV at tt, so in the macro the replica passed only with 340 to 450 mV on its bitlines and the 400 ns slice at tt locked code 12. Its own skew is unchanged. The delay line's input buffer now has five skewed pairs, which moves code 0 about four steps later while it still fires before the wordline.
+
+## Wordline table shorter than the schedule
+The macro deck's per-cycle wordline check coded "no row" as -1 and "only row 0 may rise" as -2. `compose ... values` reads a negative number after another value as a subtraction, so the 95 codes became a 68-element vector, and the check indexed past its end at cycle 74, which voided the run at fs. The codes are now 16 and 17, and `tests/test_gen_benches.py` reads each table of the deck back through ngspice and compares its length with the schedule.
+
+## Whole-macro runs killed for memory
+Each whole-macro ngspice run holds about 2.6 GB. Eleven runs at once on a 24 GB machine brought the kernel's out-of-memory killer, which ended the tt and ff runs with exit code -9. `make signoff` now sets the job count from free memory as well as cores (JOBS, 3.2 GB a job).

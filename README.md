@@ -23,16 +23,17 @@ PALCAP is a 16-word by 16-bit radiation-tolerant SRAM macro on SKY130 for a spac
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet) and was printed by `signoff sim` on 2026-12-23 with the command in the last column, from the committed sources. `make test` runs every row at every corner, and leaves the whole table in `build/signoff/palcap/spec/table.md`.
+Every figure below is from the schematic (no layout exists yet) and was printed on 2026-12-23 by the command in the last column, from the sources of commit a2fba1e. `make test` runs every row at every corner, and leaves the whole table in `build/signoff/palcap/spec/table.md`.
 
 | Figure | Limit | Result | Conditions | Run |
 |---|---|---|---|---|
-| Wrong bits, whole macro (function_tt) | 0 | MACRO_ERRORS | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml macro --corner tt` |
-| Lock code, calibration cycles | code 4 to 10 | MACRO_CODE | tt, 1.8 V, 27 C | same run |
-| Timed reads | 36 planned | MACRO_READS | tt, 1.8 V, 27 C | same run |
-| Read access, CLK to slowest Q | at most 8 ns | MACRO_ACCESS | tt, 1.8 V, 27 C | same run |
-| Supply power, alternating reads and writes | at most 400 uW | MACRO_POWER | tt, 1.8 V, 27 C | same run |
+| Wrong bits, whole macro (function_tt) | 0 | 0 | tt, 1.8 V, 27 C | `make test` at commit a2fba1e (tt run of `signoff run`) |
+| Lock code, calibration cycles | code 4 to 10 | code 8, 10 cycles | tt, 1.8 V, 27 C | same run |
+| Timed reads | 36 planned | 36 | tt, 1.8 V, 27 C | same run |
+| Read access, CLK to slowest Q | at most 8 ns | 1.29 ns | tt, 1.8 V, 27 C | same run |
+| Supply power, alternating reads and writes | at most 400 uW | 330 uW | tt, 1.8 V, 27 C | same run |
 | Bitline split at SAE, worst column | at least 100 mV | 485.8 mV (replica 420.9 mV, code 7) at 85 C, 656.7 mV at -40 C | tt, 1.45 V | `signoff sim signoff/palcap.toml split --corner tt` |
+| Bitline split at SAE, worst column of all runs | at least 100 mV | 411.9 mV (fs, 85 C) | tt, ss, ff, sf, fs at 1.45 V, -40 and 85 C | `signoff sim signoff/palcap.toml split --corner C` for each corner |
 | Bitline split at SAE, worst column | at least 100 mV | 427.6 mV (replica 377.5 mV, code 6) at 85 C, 634.9 mV at -40 C | ss, 1.45 V | `signoff sim signoff/palcap.toml split --corner ss` |
 | Critical charge, worst node and state | at least 12 fC | 44.24 fC | tt, 1.45 V, 85 C | `signoff sim signoff/palcap.toml qcrit --corner tt` |
 | Critical charge over the plain cell | at least 2 | 3.33 (57.70 fC against 17.35 fC) | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml qcrit_ratio --corner tt` |
@@ -56,7 +57,7 @@ A strike must move a node by about VDD against a capacitor across the nodes, but
 
 ### Run time
 
-RUNTIME_TEXT
+The whole-macro bench has about 3,000 MOSFETs and 17,294 equations, because the kit's models give every MOSFET three body nodes. In the CI run at commit a2fba1e its tt run took 39 minutes of ngspice analysis time with six other runs on the machine, against the plan's budget of 15 minutes on one core, so the budget is not met and stands in `signoff/pending` (macro_runtime). A run on its own had used 1,351 s of CPU when it was stopped before its end, so the budget is missed on a quiet machine as well. Each such run holds about 2.6 GB, and `make signoff` sets its job count from free memory.
 
 ## Commands
 

@@ -91,8 +91,7 @@ xdrv_rst rst_src rst_n vdrv 0 palcap_buf
 xlogic clk rst_n ok code0 code1 code2 code3 cal ready fail vddl 0 palcap_logic
 
 * supply power over the alternating cycles, logic and drivers excluded
-.meas tran vdd_current avg i(vvdd) from=1750n to=1910n
-.meas tran power_uw param='-vdd_current * vdd * 1e6'
+* measured in the control block, because ngspice re-evaluates a netlist .meas param after it and prints it as failed
 
 .options klu
 
@@ -191,5 +190,10 @@ echo reads_planned = 36
 echo reads_timed = $&reads_timed
 echo access_ns = $&access_ns
 echo errors = $&errors
+
+* supply power over the alternating cycles
+meas tran vdd_current avg i(vvdd) from=1750n to=1910n
+let power_uw = -vdd_current * v(vref)[0] * 1e6
+echo power_uw = $&power_uw
 .endc
 .end

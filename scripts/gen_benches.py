@@ -187,8 +187,7 @@ def macro_deck():
              "",
              *supplies(), "", *clock_lines(last), "", *drivers(levels), "", *core_instance(), "", *logic, "",
              "* supply power over the alternating cycles, logic and drivers excluded",
-             f".meas tran vdd_current avg i(vvdd) from={power_from:g}n to={power_to:g}n",
-             ".meas tran power_uw param='-vdd_current * vdd * 1e6'",
+             "* measured in the control block, because ngspice re-evaluates a netlist .meas param after it and prints it as failed",
              "",
              ".options klu",
              "",
@@ -293,6 +292,11 @@ def macro_deck():
               "echo reads_timed = $&reads_timed",
               "echo access_ns = $&access_ns",
               "echo errors = $&errors",
+              "",
+              "* supply power over the alternating cycles",
+              f"meas tran vdd_current avg i(vvdd) from={power_from:g}n to={power_to:g}n",
+              "let power_uw = -vdd_current * v(vref)[0] * 1e6",
+              "echo power_uw = $&power_uw",
 
               ".endc",
               ".end"]

@@ -31,7 +31,7 @@ Every figure below is from the schematic (no layout exists yet) and was printed 
 | Lock code, calibration cycles | code 4 to 10 | code 8, 10 cycles | tt, 1.8 V, 27 C | same run |
 | Timed reads | 36 planned | 36 | tt, 1.8 V, 27 C | same run |
 | Read access, CLK to slowest Q | at most 8 ns | 1.29 ns | tt, 1.8 V, 27 C | same run |
-| Supply power, alternating reads and writes | at most 400 uW | 330 uW | tt, 1.8 V, 27 C | same run |
+| Supply power, alternating reads and writes | at most 400 uW | 330 uW, printed by the deck but not judged in that run (see `doc/failures.md`) | tt, 1.8 V, 27 C | same run |
 | Bitline split at SAE, worst column | at least 100 mV | 485.8 mV (replica 420.9 mV, code 7) at 85 C, 656.7 mV at -40 C | tt, 1.45 V | `signoff sim signoff/palcap.toml split --corner tt` |
 | Bitline split at SAE, worst column of all runs | at least 100 mV | 411.9 mV (fs, 85 C) | tt, ss, ff, sf, fs at 1.45 V, -40 and 85 C | `signoff sim signoff/palcap.toml split --corner C` for each corner |
 | Bitline split at SAE, worst column | at least 100 mV | 427.6 mV (replica 377.5 mV, code 6) at 85 C, 634.9 mV at -40 C | ss, 1.45 V | `signoff sim signoff/palcap.toml split --corner ss` |

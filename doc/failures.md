@@ -46,3 +46,6 @@ The macro deck's per-cycle wordline check coded "no row" as -1 and "only row 0 m
 
 ## Whole-macro runs killed for memory
 Each whole-macro ngspice run holds about 2.6 GB. Eleven runs at once on a 24 GB machine brought the kernel's out-of-memory killer, which ended the tt and ff runs with exit code -9. `make signoff` now sets the job count from free memory as well as cores (JOBS, 3.2 GB a job).
+
+## Power printed twice, the second time as failed
+The first whole CI run (commit a2fba1e) printed power_uw = 330 uW at tt and then, after the control block, power_uw = failed. ngspice re-evaluates a netlist `.meas ... param=` line once the control block ends, and that evaluation fails, so signoff found no finite value and failed the power row. The macro deck now takes the supply current and the power inside its control block.

@@ -43,6 +43,7 @@ Every figure below is from the schematic (no layout exists yet) and was printed 
 | Delay step, mean of 15 | 35 to 50 ps | 42.0 ps (code 0 at 400 ps, code 15 at 1031 ps) | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml delay --corner tt` |
 | Calibration cycles for a first pass at code 5 | 8 | 8 | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml cosim --corner tt` |
 | Hold leakage, clock stopped | at most 1 uA at ff (stretch) | 0.043 uA | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml leak --corner tt` |
+| Hold leakage, clock stopped (stretch row, not met) | at most 1 uA | 8.78 uA | ff, 1.95 V, 85 C | `make test` at commit a2fba1e |
 
 ### Capacitor connection
 

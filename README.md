@@ -28,7 +28,7 @@ Every figure below is from the schematic (no layout exists yet) and was printed 
 | Figure | Limit | Result | Conditions | Run |
 |---|---|---|---|---|
 | Wrong bits, whole macro (function_tt) | 0 | 0 | tt, 1.8 V, 27 C | `make test` at commit a2fba1e (tt run of `signoff run`) |
-| Lock code, calibration cycles | code 4 to 10 | code 8, 10 cycles | tt, 1.8 V, 27 C | same run |
+| Lock code, calibration cycles | 4 to 10 at tt (the plan's range, not a row of the specification) | code 8, 10 cycles | tt, 1.8 V, 27 C | same run |
 | Timed reads | 36 planned | 36 | tt, 1.8 V, 27 C | same run |
 | Read access, CLK to slowest Q | at most 8 ns | 1.29 ns | tt, 1.8 V, 27 C | same run |
 | Supply power, alternating reads and writes | at most 400 uW | 330 uW, printed by the deck but not judged in that run (see `doc/failures.md`) | tt, 1.8 V, 27 C | same run |
@@ -76,7 +76,7 @@ You need ngspice 45, Icarus Verilog 13, Python 3, GNU make, the sky130A kit unde
 
 The clock's high phase is the access and its low phase is the precharge. At the rising edge the input latches close, precharge turns off, and WLEN raises the addressed wordline. A write pulls BL or BLB of every column to VSS. A read fires all 17 sense amplifiers when the delay line's output arrives, and each output latch holds its result until the next read. At the falling edge the wordline and SAE fall, and precharge returns once the wordline is off.
 
-While READY is low the state machine holds CAL high, which forces a read of word 0 in every cycle. At each falling edge it samples OK, the replica amplifier's result, and steps the delay code. The first passing code is raised by one step and locked, and READY rises. If code 15 is the first to pass, or no code passes, code 15 is locked and FAIL rises with READY. A new reset starts a new calibration.
+While READY is low the state machine holds CAL high, which forces a read of the word on A in every cycle (the benches hold A at 0). At each falling edge it samples OK, the replica amplifier's result, and steps the delay code. The first passing code is raised by one step and locked, and READY rises. If code 15 is the first to pass, or no code passes, code 15 is locked and FAIL rises with READY. A new reset starts a new calibration.
 
 | Port | Direction | Description |
 |---|---|---|

@@ -7,7 +7,7 @@ CORNER ?= tt
 # Each whole-macro ngspice run holds about 2.6 GB, so the job count is set by free memory as well as cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3200000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 
-.PHONY: all rtl decks demo test own-tests signoff pending capcompare clean
+.PHONY: all rtl decks demo test checks own-tests signoff pending capcompare clean
 
 all: rtl decks
 
@@ -25,17 +25,22 @@ own-tests: rtl decks
 	tests/run_cal_tb.sh
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
+# run every configuration, then fail if any of them failed
 signoff: rtl decks
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config with $(JOBS) jobs"; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-test: own-tests signoff pending
+# print the wall and CPU time of the whole test at its end
+test:
+	@python3 scripts/timed.py $(MAKE) --no-print-directory checks
+
+checks: own-tests signoff pending
 
 # compare the two capacitor connections with the qcrit bench
 capcompare: rtl

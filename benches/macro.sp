@@ -10,55 +10,8 @@ vref vref 0 {vdd}
 rref vref 0 1meg
 
 * clock, 50 MHz, high phase first
-vclk clk_src 0 pulse(0 {vdd} 29.95n 100p 100p 9.9n 20n 96)
+vclk clk_src 0 pulse(0 {vdd} 29.95n 100p 100p 9.9n 20n 85)
 xdrv_clk clk_src clk vdrv 0 palcap_buf
-
-* pin drivers
-* every input passes a buf_2-sized driver on the bench's own supply
-ven en_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 462n 0 462.1n {vdd} 1902n {vdd} 1902.1n 0)
-xdrv_en en_src en vdrv 0 palcap_buf
-vwe we_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 462n 0 462.1n {vdd} 782n {vdd} 782.1n 0 1102n 0 1102.1n {vdd} 1422n {vdd} 1422.1n 0 1742n 0 1742.1n {vdd} 1762n {vdd} 1762.1n 0 1782n 0 1782.1n {vdd} 1802n {vdd} 1802.1n 0 1822n 0 1822.1n {vdd} 1842n {vdd} 1842.1n 0 1862n 0 1862.1n {vdd} 1882n {vdd} 1882.1n 0)
-xdrv_we we_src we vdrv 0 palcap_buf
-va0 a0_src 0 pwl(0 0 482n 0 482.1n {vdd} 502n {vdd} 502.1n 0 522n 0 522.1n {vdd} 542n {vdd} 542.1n 0 562n 0 562.1n {vdd} 582n {vdd} 582.1n 0 602n 0 602.1n {vdd} 622n {vdd} 622.1n 0 642n 0 642.1n {vdd} 662n {vdd} 662.1n 0 682n 0 682.1n {vdd} 702n {vdd} 702.1n 0 722n 0 722.1n {vdd} 742n {vdd} 742.1n 0 762n 0 762.1n {vdd} 782n {vdd} 782.1n 0 802n 0 802.1n {vdd} 822n {vdd} 822.1n 0 842n 0 842.1n {vdd} 862n {vdd} 862.1n 0 882n 0 882.1n {vdd} 902n {vdd} 902.1n 0 922n 0 922.1n {vdd} 942n {vdd} 942.1n 0 962n 0 962.1n {vdd} 982n {vdd} 982.1n 0 1002n 0 1002.1n {vdd} 1022n {vdd} 1022.1n 0 1042n 0 1042.1n {vdd} 1062n {vdd} 1062.1n 0 1082n 0 1082.1n {vdd} 1102n {vdd} 1102.1n 0 1122n 0 1122.1n {vdd} 1142n {vdd} 1142.1n 0 1162n 0 1162.1n {vdd} 1182n {vdd} 1182.1n 0 1202n 0 1202.1n {vdd} 1222n {vdd} 1222.1n 0 1242n 0 1242.1n {vdd} 1262n {vdd} 1262.1n 0 1282n 0 1282.1n {vdd} 1302n {vdd} 1302.1n 0 1322n 0 1322.1n {vdd} 1342n {vdd} 1342.1n 0 1362n 0 1362.1n {vdd} 1382n {vdd} 1382.1n 0 1402n 0 1402.1n {vdd} 1442n {vdd} 1442.1n 0 1462n 0 1462.1n {vdd} 1482n {vdd} 1482.1n 0 1502n 0 1502.1n {vdd} 1522n {vdd} 1522.1n 0 1542n 0 1542.1n {vdd} 1562n {vdd} 1562.1n 0 1582n 0 1582.1n {vdd} 1602n {vdd} 1602.1n 0 1622n 0 1622.1n {vdd} 1642n {vdd} 1642.1n 0 1662n 0 1662.1n {vdd} 1682n {vdd} 1682.1n 0 1702n 0 1702.1n {vdd} 1722n {vdd} 1722.1n 0 1782n 0 1782.1n {vdd} 1822n {vdd} 1822.1n 0 1862n 0 1862.1n {vdd} 1902n {vdd} 1902.1n 0)
-xdrv_a0 a0_src a0 vdrv 0 palcap_buf
-va1 a1_src 0 pwl(0 0 502n 0 502.1n {vdd} 542n {vdd} 542.1n 0 582n 0 582.1n {vdd} 622n {vdd} 622.1n 0 662n 0 662.1n {vdd} 702n {vdd} 702.1n 0 742n 0 742.1n {vdd} 782n {vdd} 782.1n 0 822n 0 822.1n {vdd} 862n {vdd} 862.1n 0 902n 0 902.1n {vdd} 942n {vdd} 942.1n 0 982n 0 982.1n {vdd} 1022n {vdd} 1022.1n 0 1062n 0 1062.1n {vdd} 1102n {vdd} 1102.1n 0 1142n 0 1142.1n {vdd} 1182n {vdd} 1182.1n 0 1222n 0 1222.1n {vdd} 1262n {vdd} 1262.1n 0 1302n 0 1302.1n {vdd} 1342n {vdd} 1342.1n 0 1382n 0 1382.1n {vdd} 1422n {vdd} 1422.1n 0 1462n 0 1462.1n {vdd} 1502n {vdd} 1502.1n 0 1542n 0 1542.1n {vdd} 1582n {vdd} 1582.1n 0 1622n 0 1622.1n {vdd} 1662n {vdd} 1662.1n 0 1702n 0 1702.1n {vdd} 1742n {vdd} 1742.1n 0 1782n 0 1782.1n {vdd} 1822n {vdd} 1822.1n 0 1862n 0 1862.1n {vdd} 1902n {vdd} 1902.1n 0)
-xdrv_a1 a1_src a1 vdrv 0 palcap_buf
-va2 a2_src 0 pwl(0 0 542n 0 542.1n {vdd} 622n {vdd} 622.1n 0 702n 0 702.1n {vdd} 782n {vdd} 782.1n 0 862n 0 862.1n {vdd} 942n {vdd} 942.1n 0 1022n 0 1022.1n {vdd} 1102n {vdd} 1102.1n 0 1182n 0 1182.1n {vdd} 1262n {vdd} 1262.1n 0 1342n 0 1342.1n {vdd} 1422n {vdd} 1422.1n 0 1502n 0 1502.1n {vdd} 1582n {vdd} 1582.1n 0 1662n 0 1662.1n {vdd} 1822n {vdd} 1822.1n 0)
-xdrv_a2 a2_src a2 vdrv 0 palcap_buf
-va3 a3_src 0 pwl(0 0 622n 0 622.1n {vdd} 782n {vdd} 782.1n 0 942n 0 942.1n {vdd} 1102n {vdd} 1102.1n 0 1262n 0 1262.1n {vdd} 1422n {vdd} 1422.1n 0 1582n 0 1582.1n {vdd} 1742n {vdd} 1742.1n 0 1822n 0 1822.1n {vdd} 1902n {vdd} 1902.1n 0)
-xdrv_a3 a3_src a3 vdrv 0 palcap_buf
-vd0 d0_src 0 pwl(0 0 462n 0 462.1n {vdd} 482n {vdd} 482.1n 0 502n 0 502.1n {vdd} 522n {vdd} 522.1n 0 542n 0 542.1n {vdd} 562n {vdd} 562.1n 0 582n 0 582.1n {vdd} 602n {vdd} 602.1n 0 622n 0 622.1n {vdd} 642n {vdd} 642.1n 0 662n 0 662.1n {vdd} 682n {vdd} 682.1n 0 702n 0 702.1n {vdd} 722n {vdd} 722.1n 0 742n 0 742.1n {vdd} 762n {vdd} 762.1n 0 1122n 0 1122.1n {vdd} 1142n {vdd} 1142.1n 0 1162n 0 1162.1n {vdd} 1182n {vdd} 1182.1n 0 1202n 0 1202.1n {vdd} 1222n {vdd} 1222.1n 0 1242n 0 1242.1n {vdd} 1262n {vdd} 1262.1n 0 1282n 0 1282.1n {vdd} 1302n {vdd} 1302.1n 0 1322n 0 1322.1n {vdd} 1342n {vdd} 1342.1n 0 1362n 0 1362.1n {vdd} 1382n {vdd} 1382.1n 0 1402n 0 1402.1n {vdd} 1422n {vdd} 1422.1n 0 1742n 0 1742.1n {vdd} 1762n {vdd} 1762.1n 0 1822n 0 1822.1n {vdd} 1842n {vdd} 1842.1n 0)
-xdrv_d0 d0_src d0 vdrv 0 palcap_buf
-vd1 d1_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 482n 0 482.1n {vdd} 502n {vdd} 502.1n 0 522n 0 522.1n {vdd} 542n {vdd} 542.1n 0 562n 0 562.1n {vdd} 582n {vdd} 582.1n 0 602n 0 602.1n {vdd} 622n {vdd} 622.1n 0 642n 0 642.1n {vdd} 662n {vdd} 662.1n 0 682n 0 682.1n {vdd} 702n {vdd} 702.1n 0 722n 0 722.1n {vdd} 742n {vdd} 742.1n 0 762n 0 762.1n {vdd} 782n {vdd} 782.1n 0 1102n 0 1102.1n {vdd} 1122n {vdd} 1122.1n 0 1142n 0 1142.1n {vdd} 1162n {vdd} 1162.1n 0 1182n 0 1182.1n {vdd} 1202n {vdd} 1202.1n 0 1222n 0 1222.1n {vdd} 1242n {vdd} 1242.1n 0 1262n 0 1262.1n {vdd} 1282n {vdd} 1282.1n 0 1302n 0 1302.1n {vdd} 1322n {vdd} 1322.1n 0 1342n 0 1342.1n {vdd} 1362n {vdd} 1362.1n 0 1382n 0 1382.1n {vdd} 1402n {vdd} 1402.1n 0 1782n 0 1782.1n {vdd} 1802n {vdd} 1802.1n 0 1862n 0 1862.1n {vdd} 1882n {vdd} 1882.1n 0)
-xdrv_d1 d1_src d1 vdrv 0 palcap_buf
-vd2 d2_src 0 pwl(0 0 462n 0 462.1n {vdd} 482n {vdd} 482.1n 0 502n 0 502.1n {vdd} 522n {vdd} 522.1n 0 542n 0 542.1n {vdd} 562n {vdd} 562.1n 0 582n 0 582.1n {vdd} 602n {vdd} 602.1n 0 622n 0 622.1n {vdd} 642n {vdd} 642.1n 0 662n 0 662.1n {vdd} 682n {vdd} 682.1n 0 702n 0 702.1n {vdd} 722n {vdd} 722.1n 0 742n 0 742.1n {vdd} 762n {vdd} 762.1n 0 1122n 0 1122.1n {vdd} 1142n {vdd} 1142.1n 0 1162n 0 1162.1n {vdd} 1182n {vdd} 1182.1n 0 1202n 0 1202.1n {vdd} 1222n {vdd} 1222.1n 0 1242n 0 1242.1n {vdd} 1262n {vdd} 1262.1n 0 1282n 0 1282.1n {vdd} 1302n {vdd} 1302.1n 0 1322n 0 1322.1n {vdd} 1342n {vdd} 1342.1n 0 1362n 0 1362.1n {vdd} 1382n {vdd} 1382.1n 0 1402n 0 1402.1n {vdd} 1422n {vdd} 1422.1n 0 1742n 0 1742.1n {vdd} 1762n {vdd} 1762.1n 0 1822n 0 1822.1n {vdd} 1842n {vdd} 1842.1n 0)
-xdrv_d2 d2_src d2 vdrv 0 palcap_buf
-vd3 d3_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 482n 0 482.1n {vdd} 502n {vdd} 502.1n 0 522n 0 522.1n {vdd} 542n {vdd} 542.1n 0 562n 0 562.1n {vdd} 582n {vdd} 582.1n 0 602n 0 602.1n {vdd} 622n {vdd} 622.1n 0 642n 0 642.1n {vdd} 662n {vdd} 662.1n 0 682n 0 682.1n {vdd} 702n {vdd} 702.1n 0 722n 0 722.1n {vdd} 742n {vdd} 742.1n 0 762n 0 762.1n {vdd} 782n {vdd} 782.1n 0 1102n 0 1102.1n {vdd} 1122n {vdd} 1122.1n 0 1142n 0 1142.1n {vdd} 1162n {vdd} 1162.1n 0 1182n 0 1182.1n {vdd} 1202n {vdd} 1202.1n 0 1222n 0 1222.1n {vdd} 1242n {vdd} 1242.1n 0 1262n 0 1262.1n {vdd} 1282n {vdd} 1282.1n 0 1302n 0 1302.1n {vdd} 1322n {vdd} 1322.1n 0 1342n 0 1342.1n {vdd} 1362n {vdd} 1362.1n 0 1382n 0 1382.1n {vdd} 1402n {vdd} 1402.1n 0 1782n 0 1782.1n {vdd} 1802n {vdd} 1802.1n 0 1862n 0 1862.1n {vdd} 1882n {vdd} 1882.1n 0)
-xdrv_d3 d3_src d3 vdrv 0 palcap_buf
-vd4 d4_src 0 pwl(0 0 462n 0 462.1n {vdd} 482n {vdd} 482.1n 0 502n 0 502.1n {vdd} 522n {vdd} 522.1n 0 542n 0 542.1n {vdd} 562n {vdd} 562.1n 0 582n 0 582.1n {vdd} 602n {vdd} 602.1n 0 622n 0 622.1n {vdd} 642n {vdd} 642.1n 0 662n 0 662.1n {vdd} 682n {vdd} 682.1n 0 702n 0 702.1n {vdd} 722n {vdd} 722.1n 0 742n 0 742.1n {vdd} 762n {vdd} 762.1n 0 1122n 0 1122.1n {vdd} 1142n {vdd} 1142.1n 0 1162n 0 1162.1n {vdd} 1182n {vdd} 1182.1n 0 1202n 0 1202.1n {vdd} 1222n {vdd} 1222.1n 0 1242n 0 1242.1n {vdd} 1262n {vdd} 1262.1n 0 1282n 0 1282.1n {vdd} 1302n {vdd} 1302.1n 0 1322n 0 1322.1n {vdd} 1342n {vdd} 1342.1n 0 1362n 0 1362.1n {vdd} 1382n {vdd} 1382.1n 0 1402n 0 1402.1n {vdd} 1422n {vdd} 1422.1n 0 1742n 0 1742.1n {vdd} 1762n {vdd} 1762.1n 0 1822n 0 1822.1n {vdd} 1842n {vdd} 1842.1n 0)
-xdrv_d4 d4_src d4 vdrv 0 palcap_buf
-vd5 d5_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 482n 0 482.1n {vdd} 502n {vdd} 502.1n 0 522n 0 522.1n {vdd} 542n {vdd} 542.1n 0 562n 0 562.1n {vdd} 582n {vdd} 582.1n 0 602n 0 602.1n {vdd} 622n {vdd} 622.1n 0 642n 0 642.1n {vdd} 662n {vdd} 662.1n 0 682n 0 682.1n {vdd} 702n {vdd} 702.1n 0 722n 0 722.1n {vdd} 742n {vdd} 742.1n 0 762n 0 762.1n {vdd} 782n {vdd} 782.1n 0 1102n 0 1102.1n {vdd} 1122n {vdd} 1122.1n 0 1142n 0 1142.1n {vdd} 1162n {vdd} 1162.1n 0 1182n 0 1182.1n {vdd} 1202n {vdd} 1202.1n 0 1222n 0 1222.1n {vdd} 1242n {vdd} 1242.1n 0 1262n 0 1262.1n {vdd} 1282n {vdd} 1282.1n 0 1302n 0 1302.1n {vdd} 1322n {vdd} 1322.1n 0 1342n 0 1342.1n {vdd} 1362n {vdd} 1362.1n 0 1382n 0 1382.1n {vdd} 1402n {vdd} 1402.1n 0 1782n 0 1782.1n {vdd} 1802n {vdd} 1802.1n 0 1862n 0 1862.1n {vdd} 1882n {vdd} 1882.1n 0)
-xdrv_d5 d5_src d5 vdrv 0 palcap_buf
-vd6 d6_src 0 pwl(0 0 462n 0 462.1n {vdd} 482n {vdd} 482.1n 0 502n 0 502.1n {vdd} 522n {vdd} 522.1n 0 542n 0 542.1n {vdd} 562n {vdd} 562.1n 0 582n 0 582.1n {vdd} 602n {vdd} 602.1n 0 622n 0 622.1n {vdd} 642n {vdd} 642.1n 0 662n 0 662.1n {vdd} 682n {vdd} 682.1n 0 702n 0 702.1n {vdd} 722n {vdd} 722.1n 0 742n 0 742.1n {vdd} 762n {vdd} 762.1n 0 1122n 0 1122.1n {vdd} 1142n {vdd} 1142.1n 0 1162n 0 1162.1n {vdd} 1182n {vdd} 1182.1n 0 1202n 0 1202.1n {vdd} 1222n {vdd} 1222.1n 0 1242n 0 1242.1n {vdd} 1262n {vdd} 1262.1n 0 1282n 0 1282.1n {vdd} 1302n {vdd} 1302.1n 0 1322n 0 1322.1n {vdd} 1342n {vdd} 1342.1n 0 1362n 0 1362.1n {vdd} 1382n {vdd} 1382.1n 0 1402n 0 1402.1n {vdd} 1422n {vdd} 1422.1n 0 1742n 0 1742.1n {vdd} 1762n {vdd} 1762.1n 0 1822n 0 1822.1n {vdd} 1842n {vdd} 1842.1n 0)
-xdrv_d6 d6_src d6 vdrv 0 palcap_buf
-vd7 d7_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 482n 0 482.1n {vdd} 502n {vdd} 502.1n 0 522n 0 522.1n {vdd} 542n {vdd} 542.1n 0 562n 0 562.1n {vdd} 582n {vdd} 582.1n 0 602n 0 602.1n {vdd} 622n {vdd} 622.1n 0 642n 0 642.1n {vdd} 662n {vdd} 662.1n 0 682n 0 682.1n {vdd} 702n {vdd} 702.1n 0 722n 0 722.1n {vdd} 742n {vdd} 742.1n 0 762n 0 762.1n {vdd} 782n {vdd} 782.1n 0 1102n 0 1102.1n {vdd} 1122n {vdd} 1122.1n 0 1142n 0 1142.1n {vdd} 1162n {vdd} 1162.1n 0 1182n 0 1182.1n {vdd} 1202n {vdd} 1202.1n 0 1222n 0 1222.1n {vdd} 1242n {vdd} 1242.1n 0 1262n 0 1262.1n {vdd} 1282n {vdd} 1282.1n 0 1302n 0 1302.1n {vdd} 1322n {vdd} 1322.1n 0 1342n 0 1342.1n {vdd} 1362n {vdd} 1362.1n 0 1382n 0 1382.1n {vdd} 1402n {vdd} 1402.1n 0 1782n 0 1782.1n {vdd} 1802n {vdd} 1802.1n 0 1862n 0 1862.1n {vdd} 1882n {vdd} 1882.1n 0)
-xdrv_d7 d7_src d7 vdrv 0 palcap_buf
-vd8 d8_src 0 pwl(0 0 462n 0 462.1n {vdd} 482n {vdd} 482.1n 0 502n 0 502.1n {vdd} 522n {vdd} 522.1n 0 542n 0 542.1n {vdd} 562n {vdd} 562.1n 0 582n 0 582.1n {vdd} 602n {vdd} 602.1n 0 622n 0 622.1n {vdd} 642n {vdd} 642.1n 0 662n 0 662.1n {vdd} 682n {vdd} 682.1n 0 702n 0 702.1n {vdd} 722n {vdd} 722.1n 0 742n 0 742.1n {vdd} 762n {vdd} 762.1n 0 1122n 0 1122.1n {vdd} 1142n {vdd} 1142.1n 0 1162n 0 1162.1n {vdd} 1182n {vdd} 1182.1n 0 1202n 0 1202.1n {vdd} 1222n {vdd} 1222.1n 0 1242n 0 1242.1n {vdd} 1262n {vdd} 1262.1n 0 1282n 0 1282.1n {vdd} 1302n {vdd} 1302.1n 0 1322n 0 1322.1n {vdd} 1342n {vdd} 1342.1n 0 1362n 0 1362.1n {vdd} 1382n {vdd} 1382.1n 0 1402n 0 1402.1n {vdd} 1422n {vdd} 1422.1n 0 1742n 0 1742.1n {vdd} 1762n {vdd} 1762.1n 0 1822n 0 1822.1n {vdd} 1842n {vdd} 1842.1n 0)
-xdrv_d8 d8_src d8 vdrv 0 palcap_buf
-vd9 d9_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 482n 0 482.1n {vdd} 502n {vdd} 502.1n 0 522n 0 522.1n {vdd} 542n {vdd} 542.1n 0 562n 0 562.1n {vdd} 582n {vdd} 582.1n 0 602n 0 602.1n {vdd} 622n {vdd} 622.1n 0 642n 0 642.1n {vdd} 662n {vdd} 662.1n 0 682n 0 682.1n {vdd} 702n {vdd} 702.1n 0 722n 0 722.1n {vdd} 742n {vdd} 742.1n 0 762n 0 762.1n {vdd} 782n {vdd} 782.1n 0 1102n 0 1102.1n {vdd} 1122n {vdd} 1122.1n 0 1142n 0 1142.1n {vdd} 1162n {vdd} 1162.1n 0 1182n 0 1182.1n {vdd} 1202n {vdd} 1202.1n 0 1222n 0 1222.1n {vdd} 1242n {vdd} 1242.1n 0 1262n 0 1262.1n {vdd} 1282n {vdd} 1282.1n 0 1302n 0 1302.1n {vdd} 1322n {vdd} 1322.1n 0 1342n 0 1342.1n {vdd} 1362n {vdd} 1362.1n 0 1382n 0 1382.1n {vdd} 1402n {vdd} 1402.1n 0 1782n 0 1782.1n {vdd} 1802n {vdd} 1802.1n 0 1862n 0 1862.1n {vdd} 1882n {vdd} 1882.1n 0)
-xdrv_d9 d9_src d9 vdrv 0 palcap_buf
-vd10 d10_src 0 pwl(0 0 462n 0 462.1n {vdd} 482n {vdd} 482.1n 0 502n 0 502.1n {vdd} 522n {vdd} 522.1n 0 542n 0 542.1n {vdd} 562n {vdd} 562.1n 0 582n 0 582.1n {vdd} 602n {vdd} 602.1n 0 622n 0 622.1n {vdd} 642n {vdd} 642.1n 0 662n 0 662.1n {vdd} 682n {vdd} 682.1n 0 702n 0 702.1n {vdd} 722n {vdd} 722.1n 0 742n 0 742.1n {vdd} 762n {vdd} 762.1n 0 1122n 0 1122.1n {vdd} 1142n {vdd} 1142.1n 0 1162n 0 1162.1n {vdd} 1182n {vdd} 1182.1n 0 1202n 0 1202.1n {vdd} 1222n {vdd} 1222.1n 0 1242n 0 1242.1n {vdd} 1262n {vdd} 1262.1n 0 1282n 0 1282.1n {vdd} 1302n {vdd} 1302.1n 0 1322n 0 1322.1n {vdd} 1342n {vdd} 1342.1n 0 1362n 0 1362.1n {vdd} 1382n {vdd} 1382.1n 0 1402n 0 1402.1n {vdd} 1422n {vdd} 1422.1n 0 1742n 0 1742.1n {vdd} 1762n {vdd} 1762.1n 0 1822n 0 1822.1n {vdd} 1842n {vdd} 1842.1n 0)
-xdrv_d10 d10_src d10 vdrv 0 palcap_buf
-vd11 d11_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 482n 0 482.1n {vdd} 502n {vdd} 502.1n 0 522n 0 522.1n {vdd} 542n {vdd} 542.1n 0 562n 0 562.1n {vdd} 582n {vdd} 582.1n 0 602n 0 602.1n {vdd} 622n {vdd} 622.1n 0 642n 0 642.1n {vdd} 662n {vdd} 662.1n 0 682n 0 682.1n {vdd} 702n {vdd} 702.1n 0 722n 0 722.1n {vdd} 742n {vdd} 742.1n 0 762n 0 762.1n {vdd} 782n {vdd} 782.1n 0 1102n 0 1102.1n {vdd} 1122n {vdd} 1122.1n 0 1142n 0 1142.1n {vdd} 1162n {vdd} 1162.1n 0 1182n 0 1182.1n {vdd} 1202n {vdd} 1202.1n 0 1222n 0 1222.1n {vdd} 1242n {vdd} 1242.1n 0 1262n 0 1262.1n {vdd} 1282n {vdd} 1282.1n 0 1302n 0 1302.1n {vdd} 1322n {vdd} 1322.1n 0 1342n 0 1342.1n {vdd} 1362n {vdd} 1362.1n 0 1382n 0 1382.1n {vdd} 1402n {vdd} 1402.1n 0 1782n 0 1782.1n {vdd} 1802n {vdd} 1802.1n 0 1862n 0 1862.1n {vdd} 1882n {vdd} 1882.1n 0)
-xdrv_d11 d11_src d11 vdrv 0 palcap_buf
-vd12 d12_src 0 pwl(0 0 462n 0 462.1n {vdd} 482n {vdd} 482.1n 0 502n 0 502.1n {vdd} 522n {vdd} 522.1n 0 542n 0 542.1n {vdd} 562n {vdd} 562.1n 0 582n 0 582.1n {vdd} 602n {vdd} 602.1n 0 622n 0 622.1n {vdd} 642n {vdd} 642.1n 0 662n 0 662.1n {vdd} 682n {vdd} 682.1n 0 702n 0 702.1n {vdd} 722n {vdd} 722.1n 0 742n 0 742.1n {vdd} 762n {vdd} 762.1n 0 1122n 0 1122.1n {vdd} 1142n {vdd} 1142.1n 0 1162n 0 1162.1n {vdd} 1182n {vdd} 1182.1n 0 1202n 0 1202.1n {vdd} 1222n {vdd} 1222.1n 0 1242n 0 1242.1n {vdd} 1262n {vdd} 1262.1n 0 1282n 0 1282.1n {vdd} 1302n {vdd} 1302.1n 0 1322n 0 1322.1n {vdd} 1342n {vdd} 1342.1n 0 1362n 0 1362.1n {vdd} 1382n {vdd} 1382.1n 0 1402n 0 1402.1n {vdd} 1422n {vdd} 1422.1n 0 1742n 0 1742.1n {vdd} 1762n {vdd} 1762.1n 0 1822n 0 1822.1n {vdd} 1842n {vdd} 1842.1n 0)
-xdrv_d12 d12_src d12 vdrv 0 palcap_buf
-vd13 d13_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 482n 0 482.1n {vdd} 502n {vdd} 502.1n 0 522n 0 522.1n {vdd} 542n {vdd} 542.1n 0 562n 0 562.1n {vdd} 582n {vdd} 582.1n 0 602n 0 602.1n {vdd} 622n {vdd} 622.1n 0 642n 0 642.1n {vdd} 662n {vdd} 662.1n 0 682n 0 682.1n {vdd} 702n {vdd} 702.1n 0 722n 0 722.1n {vdd} 742n {vdd} 742.1n 0 762n 0 762.1n {vdd} 782n {vdd} 782.1n 0 1102n 0 1102.1n {vdd} 1122n {vdd} 1122.1n 0 1142n 0 1142.1n {vdd} 1162n {vdd} 1162.1n 0 1182n 0 1182.1n {vdd} 1202n {vdd} 1202.1n 0 1222n 0 1222.1n {vdd} 1242n {vdd} 1242.1n 0 1262n 0 1262.1n {vdd} 1282n {vdd} 1282.1n 0 1302n 0 1302.1n {vdd} 1322n {vdd} 1322.1n 0 1342n 0 1342.1n {vdd} 1362n {vdd} 1362.1n 0 1382n 0 1382.1n {vdd} 1402n {vdd} 1402.1n 0 1782n 0 1782.1n {vdd} 1802n {vdd} 1802.1n 0 1862n 0 1862.1n {vdd} 1882n {vdd} 1882.1n 0)
-xdrv_d13 d13_src d13 vdrv 0 palcap_buf
-vd14 d14_src 0 pwl(0 0 462n 0 462.1n {vdd} 482n {vdd} 482.1n 0 502n 0 502.1n {vdd} 522n {vdd} 522.1n 0 542n 0 542.1n {vdd} 562n {vdd} 562.1n 0 582n 0 582.1n {vdd} 602n {vdd} 602.1n 0 622n 0 622.1n {vdd} 642n {vdd} 642.1n 0 662n 0 662.1n {vdd} 682n {vdd} 682.1n 0 702n 0 702.1n {vdd} 722n {vdd} 722.1n 0 742n 0 742.1n {vdd} 762n {vdd} 762.1n 0 1122n 0 1122.1n {vdd} 1142n {vdd} 1142.1n 0 1162n 0 1162.1n {vdd} 1182n {vdd} 1182.1n 0 1202n 0 1202.1n {vdd} 1222n {vdd} 1222.1n 0 1242n 0 1242.1n {vdd} 1262n {vdd} 1262.1n 0 1282n 0 1282.1n {vdd} 1302n {vdd} 1302.1n 0 1322n 0 1322.1n {vdd} 1342n {vdd} 1342.1n 0 1362n 0 1362.1n {vdd} 1382n {vdd} 1382.1n 0 1402n 0 1402.1n {vdd} 1422n {vdd} 1422.1n 0 1742n 0 1742.1n {vdd} 1762n {vdd} 1762.1n 0 1822n 0 1822.1n {vdd} 1842n {vdd} 1842.1n 0)
-xdrv_d14 d14_src d14 vdrv 0 palcap_buf
-vd15 d15_src 0 pwl(0 0 42n 0 42.1n {vdd} 62n {vdd} 62.1n 0 482n 0 482.1n {vdd} 502n {vdd} 502.1n 0 522n 0 522.1n {vdd} 542n {vdd} 542.1n 0 562n 0 562.1n {vdd} 582n {vdd} 582.1n 0 602n 0 602.1n {vdd} 622n {vdd} 622.1n 0 642n 0 642.1n {vdd} 662n {vdd} 662.1n 0 682n 0 682.1n {vdd} 702n {vdd} 702.1n 0 722n 0 722.1n {vdd} 742n {vdd} 742.1n 0 762n 0 762.1n {vdd} 782n {vdd} 782.1n 0 1102n 0 1102.1n {vdd} 1122n {vdd} 1122.1n 0 1142n 0 1142.1n {vdd} 1162n {vdd} 1162.1n 0 1182n 0 1182.1n {vdd} 1202n {vdd} 1202.1n 0 1222n 0 1222.1n {vdd} 1242n {vdd} 1242.1n 0 1262n 0 1262.1n {vdd} 1282n {vdd} 1282.1n 0 1302n 0 1302.1n {vdd} 1322n {vdd} 1322.1n 0 1342n 0 1342.1n {vdd} 1362n {vdd} 1362.1n 0 1382n 0 1382.1n {vdd} 1402n {vdd} 1402.1n 0 1782n 0 1782.1n {vdd} 1802n {vdd} 1802.1n 0 1862n 0 1862.1n {vdd} 1882n {vdd} 1882.1n 0)
-xdrv_d15 d15_src d15 vdrv 0 palcap_buf
 
 * macro
 .include ../cells/palcap_core.spice
@@ -84,51 +37,112 @@ cq13 q13 0 20f
 cq14 q14 0 20f
 cq15 q15 0 20f
 
-* calibration logic through d_cosim
-.include palcap_logic.inc
+* calibration logic and pin stimulus through d_cosim
+* Both thresholds of the input bridge sit at VDD/2 because an unknown band between
+* them would fire the state machine's negedge twice on every clock edge. The pattern
+* starts in the cycle after READY, so a run spends exactly the calibration cycles that
+* its logic needs.
 vrst rst_src 0 pwl(0 0 65n 0 65.1n {vdd})
 xdrv_rst rst_src rst_n vdrv 0 palcap_buf
-xlogic clk rst_n ok code0 code1 code2 code3 cal ready fail vddl 0 palcap_logic
-
-* supply power over the alternating cycles, logic and drivers excluded
-* measured in the control block, because ngspice re-evaluates a netlist .meas param after it and prints it as failed
+alogic_in [clk rst_n ok] [clk_d rst_n_d ok_d] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+alogic [clk_d rst_n_d ok_d] [code0_d code1_d code2_d code3_d cal_d ready_d fail_d en_d we_d a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d d11_d d12_d d13_d d14_d d15_d done_d] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/palcap_macro_stim.vvp"] delay=300p
+alogic_out [code0_d code1_d code2_d code3_d cal_d ready_d fail_d en_d we_d a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d d11_d d12_d d13_d d14_d d15_d done_d] [code0_a code1_a code2_a code3_a cal_a ready_a fail_a en_a we_a a0_a a1_a a2_a a3_a d0_a d1_a d2_a d3_a d4_a d5_a d6_a d7_a d8_a d9_a d10_a d11_a d12_a d13_a d14_a d15_a done_a] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+* logic outputs buffered on the logic supply
+xcode0 code0_a code0 vddl 0 palcap_buf
+xcode1 code1_a code1 vddl 0 palcap_buf
+xcode2 code2_a code2 vddl 0 palcap_buf
+xcode3 code3_a code3 vddl 0 palcap_buf
+xcal cal_a cal vddl 0 palcap_buf
+xready ready_a ready vddl 0 palcap_buf
+xfail fail_a fail vddl 0 palcap_buf
+* pins buffered on the bench supply
+xdrv_en en_a en vdrv 0 palcap_buf
+xdrv_we we_a we vdrv 0 palcap_buf
+xdrv_a0 a0_a a0 vdrv 0 palcap_buf
+xdrv_a1 a1_a a1 vdrv 0 palcap_buf
+xdrv_a2 a2_a a2 vdrv 0 palcap_buf
+xdrv_a3 a3_a a3 vdrv 0 palcap_buf
+xdrv_d0 d0_a d0 vdrv 0 palcap_buf
+xdrv_d1 d1_a d1 vdrv 0 palcap_buf
+xdrv_d2 d2_a d2 vdrv 0 palcap_buf
+xdrv_d3 d3_a d3 vdrv 0 palcap_buf
+xdrv_d4 d4_a d4 vdrv 0 palcap_buf
+xdrv_d5 d5_a d5 vdrv 0 palcap_buf
+xdrv_d6 d6_a d6 vdrv 0 palcap_buf
+xdrv_d7 d7_a d7 vdrv 0 palcap_buf
+xdrv_d8 d8_a d8 vdrv 0 palcap_buf
+xdrv_d9 d9_a d9 vdrv 0 palcap_buf
+xdrv_d10 d10_a d10 vdrv 0 palcap_buf
+xdrv_d11 d11_a d11 vdrv 0 palcap_buf
+xdrv_d12 d12_a d12 vdrv 0 palcap_buf
+xdrv_d13 d13_a d13 vdrv 0 palcap_buf
+xdrv_d14 d14_a d14 vdrv 0 palcap_buf
+xdrv_d15 d15_a d15 vdrv 0 palcap_buf
+rdone done_a 0 1meg
 
 .options klu
 
 .control
-save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15)
+save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) v(done_a)
+* stop once the stimulus has played its last access
+stop when v(done_a) > 0.5
 * a 500 ps ceiling on the step, because the default ceiling of one print step makes the run ten times longer
-tran 100p 1930n 0 500p
+tran 100p 1710n 0 500p
 let vh = v(vref)[0] / 2
 let errors = 0
+let access = 0
+let reads_timed = 0
 
-* lock at the end of the calibration window
-meas tran ready_v find v(ready) at=468n
-meas tran fail_v find v(fail) at=468n
-meas tran code0_v find v(code0) at=468n
-meas tran code1_v find v(code1) at=468n
-meas tran code2_v find v(code2) at=468n
-meas tran code3_v find v(code3) at=468n
-let code = (code0_v gt vh) + 2 * (code1_v gt vh) + 4 * (code2_v gt vh) + 8 * (code3_v gt vh)
-let locked = (ready_v gt vh) * (fail_v lt vh)
+* lock and pattern start
+let locked = 0
+let code = 0
+let cal_cycles = 0
+let start = 0
+let ready_t = 0
+meas tran ready_t when v(ready)=$&vh rise=1
+if ready_t gt 0
+  let t = ready_t + 5e-9
+  meas tran fail_v find v(fail) at=$&t
+  meas tran code0_v find v(code0) at=$&t
+  meas tran code1_v find v(code1) at=$&t
+  meas tran code2_v find v(code2) at=$&t
+  meas tran code3_v find v(code3) at=$&t
+  let code = (code0_v gt vh) + 2 * (code1_v gt vh) + 4 * (code2_v gt vh) + 8 * (code3_v gt vh)
+  let locked = fail_v lt vh
+  let cal_cycles = floor((ready_t - 60e-9) / 20e-9 + 0.5)
+  meas tran start_t when v(clk)=$&vh rise=1 td=$&ready_t
+  let start = floor((start_t - 30e-9) / 20e-9 + 0.5)
+end
+
+* the logic locks code p + 1 after p + 3 falling edges from release
 if locked lt 0.5
   let errors = errors + 256
-end
-meas tran ready_t when v(ready)=$&vh rise=1
-let cal_cycles = floor((ready_t - 60e-9) / 20e-9 + 0.5)
-* the logic locks code p + 1 after p + 3 falling edges from release
+else
 if cal_cycles ne code + 2
   let errors = errors + 256
 end
+let last = start + 63
 
 * wordlines: exactly the addressed one rises in every access
-* wl_expect holds the addressed row of each cycle, 16 for none, and 17 where only row 0 may rise.
+* The tables hold the addressed row of each cycle, 16 for none, and 17 where only row 0 may rise.
 * compose reads a value list with negative numbers as subtractions, so the codes stay positive.
-compose wl_expect values 16 0 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 17 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 1 0 3 2 5 4 7 6 9 8 11 10 13 12 15 14 4 4 7 7 8 8 11 11 16
+compose wl_before values 16 0
+compose wl_pattern values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 1 1 0 0 3 3 2 2 5 5 4 4 7 7 6 6 9 9 8 8 11 11 10 10 13 13 12 12 15 15 14 14
 let cycle = 0
-while cycle lt 95
+while cycle le last
+  if cycle lt 2
+    let want = wl_before[cycle]
+  else
+    if cycle lt start
+      let want = 17
+    else
+      let want = wl_pattern[cycle - start]
+    end
+  end
   let t = 35e-9 + cycle * 20e-9
-  let want = wl_expect[cycle]
   let row = 0
   foreach line xcore.wl0 xcore.wl1 xcore.wl2 xcore.wl3 xcore.wl4 xcore.wl5 xcore.wl6 xcore.wl7 xcore.wl8 xcore.wl9 xcore.wl10 xcore.wl11 xcore.wl12 xcore.wl13 xcore.wl14 xcore.wl15
     meas tran wl_level find v($line) at=$&t
@@ -149,13 +163,11 @@ while cycle lt 95
 end
 
 * reads: value at the end of the cycle, and time of every bit's flip
-compose read_cycle values 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 87 89 91 93
-compose q_expect values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
-let access = 0
-let reads_timed = 0
+compose read_offset values 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 33 35 37 39 41 43 45 47 49 51 53 55 57 59 61 63
+compose q_expect values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
 let read = 0
-while read lt 36
-  let t = 30e-9 + read_cycle[read] * 20e-9
+while read lt 32
+  let t = 30e-9 + (start + read_offset[read]) * 20e-9
   let t_clk = t - 2e-9
   let t_end = t + 18e-9
   meas tran clk_t when v(clk)=$&vh rise=1 td=$&t_clk
@@ -183,17 +195,20 @@ while read lt 36
   let read = read + 1
 end
 
+* supply power over the last eight cycles, four reads and four writes
+let power_from = 30e-9 + (last - 8) * 20e-9
+let power_to = 30e-9 + last * 20e-9
+meas tran vdd_current avg i(vvdd) from=$&power_from to=$&power_to
+let power_uw = -vdd_current * v(vref)[0] * 1e6
+echo power_uw = $&power_uw
+end
+
 let access_ns = access * 1e9
 echo code = $&code
 echo cal_cycles = $&cal_cycles
-echo reads_planned = 36
+echo reads_planned = 32
 echo reads_timed = $&reads_timed
 echo access_ns = $&access_ns
 echo errors = $&errors
-
-* supply power over the alternating cycles
-meas tran vdd_current avg i(vvdd) from=1750n to=1910n
-let power_uw = -vdd_current * v(vref)[0] * 1e6
-echo power_uw = $&power_uw
 .endc
 .end

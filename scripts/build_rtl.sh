@@ -56,4 +56,15 @@ if grep -qi "warning\|error" "$out/iverilog.log"; then
   fail "iverilog reported problems, see $out/iverilog.log"
 fi
 
+# Compile the bench stimuli
+for source in "$root"/benches/palcap_*_stim.sv; do
+  name=$(basename "$source" .sv)
+  echo "build_rtl: compiling $out/$name.vvp"
+  iverilog -g2012 -Wall -s "$name" -o "$out/$name.vvp" "$root/rtl/palcap_cal.sv" "$source" 2>&1 | tee "$out/$name.log"
+  [ -s "$out/$name.vvp" ] || fail "no $out/$name.vvp"
+  if grep -qi "warning\|error" "$out/$name.log"; then
+    fail "iverilog reported problems, see $out/$name.log"
+  fi
+done
+
 echo "build_rtl: done"

@@ -1,0 +1,43 @@
+// PALCAP split bench logic and stimulus
+// Written by scripts/gen_benches.py; edit the script, not this file.
+
+`timescale 1ns / 1ps
+
+module palcap_split_stim (
+  input  logic [2:0] in,
+  output logic [29:0] out
+);
+
+  logic       clk;
+  logic [3:0] code;
+  logic       cal, ready, fail, done;
+  logic [21:0] pins;
+
+  assign clk = in[2];
+
+  palcap_cal core (
+    .clk(in[2]), .rst_n(in[1]), .ok(in[0]),
+    .code(code), .cal(cal), .ready(ready), .fail(fail)
+  );
+
+  assign out = {code[0], code[1], code[2], code[3], cal, ready, fail, pins, done};
+
+  // Pins change 300 ps after these statements, the d_cosim output delay.
+  initial begin
+    pins = 22'b0000000000000000000000;
+    done = 1'b0;
+
+    // apply the accesses before reset, 8 ns ahead of their edges
+    #21.7 pins = 22'b1110001010101010101010;
+    #20 pins = 22'b1100000101010101010101;
+    #20 pins = 22'b0000000000000000000000;
+
+    // play the pattern from READY, 2 ns after each falling edge
+    @(posedge ready);
+    #1.7 pins = 22'b1010000000000000000000;
+    @(negedge clk) #1.7 pins = 22'b1000000000000000000000;
+    @(posedge clk) #9 done = 1'b1;
+    @(negedge clk) #1.7 pins = 22'b0000000000000000000000;
+  end
+
+endmodule

@@ -49,3 +49,6 @@ Each whole-macro ngspice run holds about 2.6 GB. Eleven runs at once on a 24 GB 
 
 ## Power printed twice, the second time as failed
 The first whole CI run (commit a2fba1e) printed power_uw = 330 uW at tt and then, after the control block, power_uw = failed. ngspice re-evaluates a netlist `.meas ... param=` line once the control block ends, and that evaluation fails, so signoff found no finite value and failed the power row. The macro deck now takes the supply current and the power inside its control block.
+
+## Second Icarus simulation in one ngspice run
+The first decks that started the pattern at READY ran the pin stimulus in a d_cosim instance of its own beside the calibration logic. ngspice runs one Icarus simulation a process, so the second instance printed "This VVP simulation has already run and can not be reused", came up with no ports, and the logic never ran. The macro and split benches now compile one Icarus top of their own (`benches/palcap_macro_stim.sv`, `benches/palcap_split_stim.sv`, written by `scripts/gen_benches.py`) that holds `palcap_cal` and the stimulus, and `benches/palcap_logic.inc` is left to the cosim bench.

@@ -3,16 +3,21 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+PYTHON_EXE ?= python3
 
 # Each whole-macro ngspice run holds about 2.6 GB, so the job count is set by free memory as well as cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3200000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 
-.PHONY: all rtl decks demo test own-tests signoff pending capcompare clean
+.PHONY: all rtl decks layout demo test own-tests signoff pending capcompare clean
 
-all: rtl decks
+all: rtl decks layout
 
 rtl:
 	scripts/build_rtl.sh
+
+# draw the bitcell, the plain cell and the array into build/gds
+layout:
+	$(PYTHON_EXE) scripts/draw_array.py
 
 # check that the committed decks match their generator
 decks:
@@ -25,7 +30,7 @@ own-tests: rtl decks
 	tests/run_cal_tb.sh
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: rtl decks
+signoff: rtl decks layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config with $(JOBS) jobs"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \

@@ -39,7 +39,6 @@ xdrv_code3 still code3 vdrv 0 palcap_buf
 * macro
 .include ../cells/palcap_core.spice
 .include ../cells/palcap_array.spice
-.include ../cells/palcap_row.spice
 .include ../cells/palcap_replica.spice
 xcore clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 code0 code1 code2 code3 cal ok vdd 0 palcap_core
 * output loads

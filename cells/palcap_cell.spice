@@ -21,12 +21,4 @@ xpg2 BLB WL qb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1
 * each bottom plate sits on its own node and its top plate is strapped to the other
 xc1 qb q sky130_fd_pr__cap_mim_m3_1 w=2.26 l=1.27
 xc2 q qb sky130_fd_pr__cap_mim_m3_1 w=2.26 l=1.27
-
-* wire estimates
-* bitlines on 5.5 um of metal2, wordline on 4.0 um of metal1, bitlines under the plates
-cbl BL VSS 0.66f
-cblb BLB VSS 0.66f
-cwl WL VSS 0.4f
-cblq BL q 0.1f
-cblbqb BLB qb 0.1f
 .ends palcap_cell

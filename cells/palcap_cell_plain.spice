@@ -15,10 +15,4 @@ xpd2 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.4 ad=0.2436 as=0.2436 pd=2.
 * 0.4 um channels hold the read current near 80 uA at tt and cut mismatch
 xpg1 BL WL q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpg2 BLB WL qb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimates
-* bitlines on 5.5 um of metal2, wordline on 4.0 um of metal1
-cbl BL VSS 0.66f
-cblb BLB VSS 0.66f
-cwl WL VSS 0.4f
 .ends palcap_cell_plain

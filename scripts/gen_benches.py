@@ -137,7 +137,6 @@ def core_instance():
     return ["* macro",
             ".include ../cells/palcap_core.spice",
             ".include ../cells/palcap_array.spice",
-            ".include ../cells/palcap_row.spice",
             ".include ../cells/palcap_replica.spice",
             f"xcore clk en we a0 a1 a2 a3 {data} {outputs} code0 code1 code2 code3 cal ok vdd 0 palcap_core",
             "* output loads",

@@ -23,7 +23,7 @@ PALCAP is a 16-word by 16-bit radiation-tolerant SRAM macro on SKY130 for a spac
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet) and was printed on 2026-12-23 by the command in the last column, from the sources of commit a2fba1e. `make test` runs every row at every corner, and leaves the whole table in `build/signoff/palcap/spec/table.md`.
+Every figure in this table is from the schematic, with the estimated wire loads that the cells carried before they were drawn, and was printed on 2026-12-23 by the command in the last column, from the sources of commit a2fba1e. `make test` runs every row at every corner, and leaves the whole table in `build/signoff/palcap/spec/table.md`.
 
 | Figure | Limit | Result | Conditions | Run |
 |---|---|---|---|---|
@@ -44,6 +44,28 @@ Every figure below is from the schematic (no layout exists yet) and was printed 
 | Calibration cycles for a first pass at code 5 | 8 | 8 | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml cosim --corner tt` |
 | Hold leakage, clock stopped | at most 1 uA at ff (stretch) | 0.043 uA | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml leak --corner tt` |
 | Hold leakage, clock stopped (stretch row, not met) | at most 1 uA | 8.78 uA | ff, 1.95 V, 85 C | `make test` at commit a2fba1e |
+
+### Drawn core
+
+`scripts/draw_array.py` draws palcap_cell, palcap_cell_plain and palcap_array into `build/gds/` with klayout.db, and `make layout` runs it. The cell holds the six devices at the schematic's sizes under two cap_mim_m3_1 plates of 2.26 by 1.27 um. One bottom plate is on q and one on qb, each under its own capm, and the metal4 straps are crossed, so both capacitors sit across the nodes. Bitlines run on metal2, the wordline and rails on metal1 under the plates, and every cell ties its own wells with an N+ tap to VDD and a P+ tap to VSS. The plain cell is the same layout without capm, via3 and metal4. The array mirrors its odd rows, so neighbouring rows share a rail and the n-well, and it joins its VDD rails on metal2 at its left edge and its VSS rails at its right edge.
+
+The pitch is 4.01 by 5.5 um, not the 4.0 by 5.5 um of the plan. Magic grows a via2 cut by 0.04 um before it checks the 0.1 um spacing to capm, so the landing strip beside each capm needs 0.405 um.
+
+![palcap_cell layout](doc/palcap_cell_layout.png)
+
+The plot was made with `klayout -zz -r scripts/plot_layout.py` from the layout that commit aa0c80f draws, with the wells and implants hidden. The figures below were printed by `signoff run signoff/palcap_array.toml -j 2` at commit b86c322, whose verdict was SIGNOFF PASS.
+
+| Figure | Limit | Result | Conditions |
+|---|---|---|---|
+| Critical charge of the extracted cell (qcrit_drawn) | at least 12 fC | 50.08 (tt), 54.73 (ss), 45.73 (ff), 53.79 (sf), 46.81 (fs) fC | 1.45 V, 85 C, each corner's process and MIM |
+| DRC, KLayout deck and Magic's full rules | no violation | no violation in any of the three cells | |
+| LVS | match | 8, 6 and 2,048 devices match (cell, plain cell, array) | |
+| Cell area | | 22.06 um2 (4.01 by 5.5 um) | palcap_cell and palcap_cell_plain |
+| Array area | | 5,769.3 um2 (65.56 by 88 um, rail straps included) | palcap_array |
+| Wiring capacitance | | 8.34 fF (cell), 7.82 fF (plain cell), 1,965 fF (array) | capacitance only |
+| Planted fault, via3 missing on one strap | caught | caught by LVS of palcap_cell | `tests/faults/layout_missing_via3.patch` |
+
+The whole run took 19 s of wall time. signoff printed 7 s for DRC, 11 s for LVS and 14 s for the critical-charge runs, and the script itself takes under 1 s. The configurations of the macro (`signoff/palcap.toml`) do not use the extracted cells yet, so the macro, split, qcrit and ratio benches there still simulate the schematic cells, which no longer carry their estimated wire loads (see `signoff/pending`).
 
 ### Capacitor connection
 
@@ -68,6 +90,7 @@ You need ngspice 45, Icarus Verilog 13, Python 3, GNU make, the sky130A kit unde
 |---|---|
 | `make demo` | builds the calibration logic and runs the whole-macro bench at tt, printing its figures |
 | `make test` | builds everything from source, runs the project's own tests, runs `signoff run` on each configuration in `signoff/`, and prints the open list |
+| `make layout` | draws the bitcell, the plain cell and the array into `build/gds/` |
 | `make capcompare` | runs the critical-charge benches at tt for the cell with its capacitors across Q and QB and for a copy with the same plates taken to VSS |
 
 `.ci/run` installs what the build needs and calls `make test`.
@@ -100,7 +123,9 @@ While READY is low the state machine holds CAL high, which forces a read of the 
 | `rtl/palcap_cal.sv` | calibration state machine |
 | `benches/` | ngspice decks, one for each row of the specification and the project's own rows |
 | `scripts/gen_benches.py` | writes the macro, split and leak decks from one access schedule |
+| `scripts/draw_array.py` | draws the bitcell, the plain cell and the array |
+| `scripts/plot_layout.py` | plots the bitcell layout into `doc/palcap_cell_layout.png` |
 | `signoff/` | the sign-off configuration, the copied limits and the open list |
-| `tests/` | the state machine's Icarus testbench, the schedule generator's tests, and test cases |
+| `tests/` | the state machine's Icarus testbench, the schedule generator's tests, test cases, and planted faults under `tests/faults/` |
 | `doc/design_review.rst` | the findings of the plan's review and the test or run that covers each |
 | `doc/failures.md` | design failures met so far, with cause and fix |

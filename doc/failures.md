@@ -49,3 +49,12 @@ Each whole-macro ngspice run holds about 2.6 GB. Eleven runs at once on a 24 GB 
 
 ## Power printed twice, the second time as failed
 The first whole CI run (commit a2fba1e) printed power_uw = 330 uW at tt and then, after the control block, power_uw = failed. ngspice re-evaluates a netlist `.meas ... param=` line once the control block ends, and that evaluation fails, so signoff found no finite value and failed the power row. The macro deck now takes the supply current and the power inside its control block.
+
+## Via2 too close to its capm in Magic's rules
+The first cell placed each plate's via2 0.13 um from its capm, which meets the 0.1 um rule as written, and Magic's full rules still failed it on capm.8. Magic grows a via2 cut by 0.04 um before it checks the spacing, so a cut needs 0.14 um, and with its 0.065 um metal3 enclosure the landing strip needs 0.405 um. The plates already filled the 4.0 um pitch with 1.2 um between them, so the pitch grew to 4.01 um.
+
+## N+ tap too close to the cell's n-well edge
+The first N+ tap ended 0.14 um below the top of the cell, where the cell's own n-well ends, and Magic reported diff/tap.10 (0.18 um). In the array the well continues into the mirrored row, but every cell is also checked on its own, so the tap was moved 0.22 um inside the well.
+
+## Rail contacts too close across the mirrored rows
+The rail mcons sat 0.065 um from the cell edge. Each cell passed on its own, but in the array a mirrored row put its mcons 0.13 um away, and Magic found 1,440 mcon.2 errors (0.19 um). The mcons now sit 0.095 um from the edge, and the array is checked along with the cells.

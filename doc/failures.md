@@ -52,3 +52,11 @@ The first whole CI run (commit a2fba1e) printed power_uw = 330 uW at tt and then
 
 ## Second Icarus simulation in one ngspice run
 The first decks that started the pattern at READY ran the pin stimulus in a d_cosim instance of its own beside the calibration logic. ngspice runs one Icarus simulation a process, so the second instance printed "This VVP simulation has already run and can not be reused", came up with no ports, and the logic never ran. The macro and split benches now compile one Icarus top of their own (`benches/palcap_macro_stim.sv`, `benches/palcap_split_stim.sv`, written by `scripts/gen_benches.py`) that holds `palcap_cal` and the stimulus, and `benches/palcap_logic.inc` is left to the cosim bench.
+## Via2 too close to its capm in Magic's rules
+The first cell placed each plate's via2 0.13 um from its capm, which meets the 0.1 um rule as written, and Magic's full rules still failed it on capm.8. Magic grows a via2 cut by 0.04 um before it checks the spacing, so a cut needs 0.14 um, and with its 0.065 um metal3 enclosure the landing strip needs 0.405 um. The plates already filled the 4.0 um pitch with 1.2 um between them, so the pitch grew to 4.01 um.
+
+## N+ tap too close to the cell's n-well edge
+The first N+ tap ended 0.14 um below the top of the cell, where the cell's own n-well ends, and Magic reported diff/tap.10 (0.18 um). In the array the well continues into the mirrored row, but every cell is also checked on its own, so the tap was moved 0.22 um inside the well.
+
+## Rail contacts too close across the mirrored rows
+The rail mcons sat 0.065 um from the cell edge. Each cell passed on its own, but in the array a mirrored row put its mcons 0.13 um away, and Magic found 1,440 mcon.2 errors (0.19 um). The mcons now sit 0.095 um from the edge, and the array is checked along with the cells.

@@ -23,8 +23,8 @@ layout:
 decks:
 	python3 scripts/gen_benches.py --check
 
-demo: rtl decks
-	signoff sim signoff/palcap.toml macro --corner $(CORNER) --out build/signoff/demo
+demo: rtl decks layout
+	scripts/demo.sh $(CORNER)
 
 own-tests: rtl decks
 	tests/run_cal_tb.sh

@@ -45,6 +45,13 @@ def macro_schedule():
     return before, pattern
 
 
+def demo_schedule():
+    """Two words written and read back after calibration, for a first run."""
+    before = [(1, "w", 0, CHECKER[1])]
+    pattern = [("w", 0, CHECKER[0]), ("w", 1, CHECKER[1]), ("r", 0, CHECKER[0]), ("r", 1, CHECKER[1])]
+    return before, pattern
+
+
 def split_schedule():
     """Both stored values ready before reset, read right after READY."""
     before = [(0, "w", 1, CHECKER[0]), (1, "w", 0, CHECKER[1])]
@@ -91,7 +98,7 @@ def access_bits(kind, word, data):
     return "".join(map(str, bits))
 
 
-def stimulus(name, before, pattern, done_after_ns):
+def stimulus(name, before, pattern, done_after_ns, progress=False):
     """Icarus top of the calibration logic and the pin stimulus, which plays the pattern from READY.
 
     ngspice runs one Icarus simulation a process, so the logic and the stimulus share it.
@@ -122,6 +129,13 @@ def stimulus(name, before, pattern, done_after_ns):
              "",
              "  assign out = {code[0], code[1], code[2], code[3], cal, ready, fail, pins, done};",
              "",
+             *([f"  // report each calibration read as the run goes",
+                "  always @(negedge clk)",
+                "    if (cal) begin",
+                f'      $display("{name}: %0.1f ns, calibration read at code %0d, replica %0d", $realtime, {{code[3], code[2], code[1], code[0]}}, in[0]);',
+                "      $fflush;",
+                "    end",
+                ""] if progress else []),
              "  // Pins change 300 ps after these statements, the d_cosim output delay.",
              "  initial begin",
              f"    pins = {idle};",
@@ -139,9 +153,16 @@ def stimulus(name, before, pattern, done_after_ns):
               "",
               "    // play the pattern from READY, 2 ns after each falling edge",
               "    @(posedge ready);"]
+    if progress:
+        lines.append(f'    $display("{name}: READY at %0.1f ns, code %0d, fail %0d", $realtime, {{code[3], code[2], code[1], code[0]}}, fail);')
+        lines.append("    $fflush;")
     for index, (kind, word, data) in enumerate(pattern):
         wait = "#1.7" if index == 0 else "@(negedge clk) #1.7"
         lines.append(f"    {wait} pins = {width}'b{access_bits(kind, word, data)};")
+        if progress:
+            action = "write" if kind == "w" else "read"
+            lines.append(f'    $display("{name}: %0.1f ns, {action} word {word}, data {data:04X}", $realtime);')
+            lines.append("    $fflush;")
     lines += [f"    @(posedge clk) #{done_after_ns:g} done = 1'b1;",
               f"    @(negedge clk) #1.7 pins = {idle};",
               "  end",
@@ -239,10 +260,10 @@ def lock_lines(release):
             "end"]
 
 
-def macro_deck():
-    before, pattern = macro_schedule()
+def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench", power=True):
+    before, pattern = schedule()
     check_schedule(nominal_steps(before, pattern))
-    logic, release = logic_lines("macro")
+    logic, release = logic_lines(name)
     reads = [(index, data) for index, (kind, _, data) in enumerate(pattern) if kind == "r"]
     saved = ("v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) "
              + " ".join(f"v(q{i})" for i in range(16)) + " " + " ".join(f"v(xcore.wl{i})" for i in range(16)))
@@ -254,7 +275,7 @@ def macro_deck():
     wordlines = " ".join(f"xcore.wl{row}" for row in range(16))
     outputs = " ".join(f"q{bit}" for bit in range(16))
     bits = [(data >> bit) & 1 for _, data in reads for bit in range(16)]
-    lines = ["PALCAP macro bench",
+    lines = [title,
              "* Written by scripts/gen_benches.py; edit the script, not this deck.",
              "",
              *supplies(), "", *clock_lines(last), "", *core_instance(), "", *logic, "",
@@ -344,12 +365,12 @@ def macro_deck():
              "  let read = read + 1",
              "end",
              "",
-             "* supply power over the last eight cycles, four reads and four writes",
-             f"let power_from = {edge(0):g}e-9 + (last - 8) * {PERIOD_NS:g}e-9",
-             f"let power_to = {edge(0):g}e-9 + last * {PERIOD_NS:g}e-9",
-             "meas tran vdd_current avg i(vvdd) from=$&power_from to=$&power_to",
-             "let power_uw = -vdd_current * v(vref)[0] * 1e6",
-             "echo power_uw = $&power_uw",
+             *(["* supply power over the last eight cycles, four reads and four writes",
+                f"let power_from = {edge(0):g}e-9 + (last - 8) * {PERIOD_NS:g}e-9",
+                f"let power_to = {edge(0):g}e-9 + last * {PERIOD_NS:g}e-9",
+                "meas tran vdd_current avg i(vvdd) from=$&power_from to=$&power_to",
+                "let power_uw = -vdd_current * v(vref)[0] * 1e6",
+                "echo power_uw = $&power_uw"] if power else []),
              "end",
              "",
              "let access_ns = access * 1e9",
@@ -443,12 +464,12 @@ def leak_deck():
              "", *core_instance(), "",
              "* stored checkerboard",
              "* Every cell starts from a set state, because a symmetric cell ramped from 0 V can sit at VDD/2 and",
-             "* draw crowbar current that no real cell would."]
+             "* draw crowbar current that no real cell would. The nodes carry the extracted array's flat names."]
     for row in range(16):
         for column in range(16):
             bit = (CHECKER[row % 2] >> column) & 1
-            cell = f"xcore.xarray.xr{row}.xc{column}"
-            lines.append(f".ic v({cell}.q)={{{bit}*vdd}} v({cell}.qb)={{{1 - bit}*vdd}}")
+            cell = f"xcore.xarray.xr{row}_xc{column}"
+            lines.append(f".ic v({cell}_q)={{{bit}*vdd}} v({cell}_qb)={{{1 - bit}*vdd}}")
     lines += ["",
               ".tran 100p 60n",
               ".meas tran idle_current avg i(vvdd) from=40n to=60n",
@@ -464,7 +485,9 @@ def main():
     stale = []
     outputs = [("macro.sp", macro_deck), ("split.sp", split_deck), ("leak.sp", leak_deck),
                ("palcap_macro_stim.sv", lambda: stimulus("macro", *macro_schedule(), 19)),
-               ("palcap_split_stim.sv", lambda: stimulus("split", *split_schedule(), 9))]
+               ("palcap_split_stim.sv", lambda: stimulus("split", *split_schedule(), 9)),
+               ("demo.sp", lambda: macro_deck("demo", demo_schedule, "PALCAP demonstration run", power=False)),
+               ("palcap_demo_stim.sv", lambda: stimulus("demo", *demo_schedule(), 19, progress=True))]
     for name, deck in outputs:
         text = "\n".join(deck()).replace("{1*vdd}", "{vdd}").replace("{0*vdd}", "0") + "\n"
         path = ROOT / "benches" / name

@@ -23,11 +23,13 @@ xsense bl blb sae q vdd vss palcap_sense
 * estimated output load
 cq q 0 20f
 
-* replica bitlines, BLB at VDD and BL lowered by the split
+* replica bitlines, BL lowered by a positive split and BLB by a negative one
+* The search spans both signs, so a skew that points the wrong way is measured, not lost.
 vrtop rtop 0 {vdd}
 vrsplit rtop rblsrc dc 0
+vrsplitb rtop rblbsrc dc 0
 rrbl rblsrc rbl 10k
-rrblb rtop rblb 10k
+rrblb rblbsrc rblb 10k
 * estimated bitline wire load
 crbl rbl 0 22f
 crblb rblb 0 22f
@@ -44,6 +46,7 @@ let bad = 0
 alter vhalf dc = -0.075
 alter vhalfb dc = -0.075
 alter vrsplit dc = 0
+alter vrsplitb dc = 0.3
 tran 20p 3n
 let n = length(v(q)) - 1
 let bad = bad + (v(q)[n] gt 0.1*v(vdd)[n]) + (v(ok)[n] gt 0.1*v(vdd)[n])
@@ -52,6 +55,7 @@ destroy all
 alter vhalf dc = 0.075
 alter vhalfb dc = 0.075
 alter vrsplit dc = 0.3
+alter vrsplitb dc = 0
 tran 20p 3n
 let n = length(v(q)) - 1
 let bad = $bad + (v(q)[n] lt 0.9*v(vdd)[n]) + (v(ok)[n] lt 0.9*v(vdd)[n])
@@ -62,15 +66,18 @@ echo bracket_failures = $bad
 * bisect both amplifiers together
 let lo = -0.15
 let hi = 0.15
-let rlo = 0
+let rlo = -0.3
 let rhi = 0.3
-repeat 12
+repeat 13
   let mid = (lo + hi) / 2
   let rmid = (rlo + rhi) / 2
   let half = mid / 2
+  let rdown = rmid * (rmid gt 0)
+  let rdownb = -rmid * (rmid lt 0)
   alter vhalf dc = $&half
   alter vhalfb dc = $&half
-  alter vrsplit dc = $&rmid
+  alter vrsplit dc = $&rdown
+  alter vrsplitb dc = $&rdownb
   tran 20p 3n
   let n = length(v(q)) - 1
   let qhigh = v(q)[n] gt 0.5*v(vdd)[n]

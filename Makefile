@@ -7,9 +7,9 @@ CORNER ?= tt
 # Each whole-macro ngspice run holds about 2.6 GB, so the job count is set by free memory as well as cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3200000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 
-.PHONY: all rtl decks demo test own-tests signoff pending capcompare clean
+.PHONY: all rtl decks cells demo test own-tests signoff pending capcompare crossings clean
 
-all: rtl decks
+all: rtl decks cells
 
 rtl:
 	scripts/build_rtl.sh
@@ -18,14 +18,18 @@ rtl:
 decks:
 	python3 scripts/gen_benches.py --check
 
+# check that the committed delay line and decoder match their generator
+cells:
+	python3 scripts/gen_cells.py --check
+
 demo: rtl decks
 	signoff sim signoff/palcap.toml macro --corner $(CORNER) --out build/signoff/demo
 
-own-tests: rtl decks
+own-tests: rtl decks cells
 	tests/run_cal_tb.sh
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: rtl decks
+signoff: rtl decks cells
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config with $(JOBS) jobs"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \

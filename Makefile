@@ -45,5 +45,9 @@ test: own-tests signoff pending
 capcompare: rtl
 	scripts/capcompare.sh
 
+# run the short block benches once at each crossing corner, outside CI
+crossings: rtl cells
+	scripts/crossings.sh
+
 clean:
 	rm -rf build

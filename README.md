@@ -60,6 +60,57 @@ A strike must move a node by about VDD against a capacitor across the nodes, but
 
 The whole-macro bench has about 3,000 MOSFETs and 17,294 equations, because the kit's models give every MOSFET three body nodes. In the CI run at commit a2fba1e its tt run took 39 minutes of ngspice analysis time with six other runs on the machine, against the plan's budget of 15 minutes on one core, so the budget is not met and stands in `signoff/pending` (macro_runtime). A run on its own had used 1,351 s of CPU when it was stopped before its end, so the budget is missed on a quiet machine as well. Each such run holds about 2.6 GB, and `make signoff` sets its job count from free memory.
 
+## Crossings
+
+The lock's corners pair each process corner with one supply and one temperature. Before the corners count as closed, the short block benches are also run once at the crossings that the specification's ranges allow. These runs are outside CI. You start them with `make crossings`, which runs `scripts/crossings.sh` over the corners of `tests/crossings.toml`:
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| cross_ss_cold_1v45 | ss | 1.45 V | -40 C | typical |
+| cross_ff_hot_1v45 | ff | 1.45 V | 85 C | typical |
+| cross_ff_cold_1v95 | ff | 1.95 V | -40 C | typical |
+| cross_ss_rc_low | ss | 1.45 V | 85 C | low |
+| cross_ff_rc_high | ff | 1.95 V | 85 C | high |
+
+For each corner the script calls `signoff sim tests/crossings.toml BENCH --corner CORNER --at vdd=V --at temp=T` on qcrit, qcrit_ratio, snm (100 mismatch samples), offset (30 samples), delay and cosim, prints what each bench prints, and ends with every row's verdict. A run that gives no figure for one of its rows fails the target. A missed row is printed and counted but does not stop it.
+
+Note that `signoff sim` lets a row's own `at` replace the corner's supply and temperature, for the keys that the row names. Without `--at`, the qcrit bench runs at 1.45 V and 85 C at every corner, and the offset bench takes its temperature from the corner but its supply from the row. Given on the command line, `--at` replaces both the corner's value and the row's, so every figure below was taken at the supply and temperature of its corner, even where the row names other conditions (qcrit_ratio at 1.8 V and 27 C, snm at 1.45 V).
+
+Every figure is from the schematic and was printed by `make crossings` from the sources of commit 65c981a (11 minutes of wall time with two jobs). Each limit is that of the row of the specification or of the project, which states its own supply and temperature, and delay_step holds at tt only.
+
+| Figure | Limit | cross_ss_cold_1v45 | cross_ff_hot_1v45 | cross_ff_cold_1v95 | cross_ss_rc_low | cross_ff_rc_high |
+|---|---|---|---|---|---|---|
+| Critical charge, worst node and state | at least 12 fC (16 fC stretch) | 45.39 fC, met | 45.21 fC, met | 63.90 fC, met | 38.09 fC, met | 71.39 fC, met |
+| Critical charge over the plain cell | at least 2 | 4.11, met | 3.51, met | 3.08, met | 3.17, met | 3.43, met |
+| Read SNM, mean of 100 samples | at least 30 mV | 321.9 mV, met | 291.8 mV, met | 386.2 mV, met | 324.8 mV, met | 336.7 mV, met |
+| Read SNM, sigma of 100 samples | at most 173.75 mV | 7.62 mV, met | 7.97 mV, met | 8.04 mV, met | 7.79 mV, met | 8.55 mV, met |
+| Read SNM, mean minus 4 sigma (goal read_snm_4sigma) | at least 30 mV | 291.4 mV, met | 259.9 mV, met | 354.0 mV, met | 293.6 mV, met | 302.5 mV, met |
+| Sense amplifier offset, sigma of 30 samples | at most 15 mV | 8.24 mV, met | 8.73 mV, met | 8.41 mV, met | 8.69 mV, met | 8.77 mV, met |
+| Replica amplifier skew, smallest of 30 samples | at least 120 mV | 131.0 mV, met | 170.5 mV, met | 210.1 mV, met | 152.5 mV, met | 257.6 mV, met |
+| Delay step, mean of 15 | 35 to 50 ps (a row at tt only) | 84.5 ps, missed | 52.5 ps, missed | 31.6 ps, missed | 75.9 ps, missed | 33.7 ps, missed |
+| Delay, code 0 and code 15 | none | 1037 and 2304 ps | 505 and 1292 ps | 282 and 756 ps | 830 and 1968 ps | 293 and 799 ps |
+| Calibration cycles for a first pass at code 5 | 8 | 8, met | 8, met | 8, met | 8, met | 8, met |
+
+Every block works at every crossing. The delay line gave all 32 edges with its 15 steps within 0.5 ps of each other, the offset bench's brackets held in every sample, and the logic locked code 6.
+
+The delay step misses the window of the row delay_step at all five crossings. That row holds at tt only, because calibration takes up the spread of the step over the corners. The step is two inverter delays, so it follows the drive current, from 31.6 ps at ff, 1.95 V, -40 C to 84.5 ps at ss, 1.45 V, -40 C. No circuit was changed. Whether each crossing still locks a code with at least 100 mV of split is shown only by the split bench, which has not been run at these corners.
+
+The replica skew grows with the overdrive, from 131 mV at ss, 1.45 V, -40 C to 258 mV at ff, 1.95 V with high passives. Its only row is a lower bound, but the design review (finding R1) planned 120 to 150 mV. A larger skew makes calibration lock later, which the split bench at the crossings must also show to leave code 15 free.
+
+The critical charge is lowest with slow transistors and low MIM capacitance at 1.45 V and 85 C (38.09 fC), and the ratio over the plain cell is lowest with fast transistors at 1.95 V and -40 C (3.08).
+
+The whole-macro benches (macro, split, leak) were not run at the crossings.
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, where the row that it names must fail.
+
+| Fault | Patch | Row | Slip |
+|---|---|---|---|
+| replica_skew_swapped | `tests/faults/replica_skew_swapped.patch` | replica_skew | the long channel (l=0.54) of the replica latch is put on xmn2, the BLB side, in place of xmn1 |
+
+`signoff run signoff/palcap.toml --only faults -j 1` at commit 65c981a ran the row replica_skew alone on the patched copy, 150 runs in 393 s. Every run printed `bracket_failures = 1` and no skew, because the amplifier resolved OK high with no split, so the row failed. The faults check then started the whole specification on the clean tree, the macro bench first, to show that the row passes without the patch. That run was stopped after about 10 minutes, so the faults check itself has not given a verdict yet.
+
 ## Commands
 
 You need ngspice 45, Icarus Verilog 13, Python 3, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges the project against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
@@ -69,6 +120,8 @@ You need ngspice 45, Icarus Verilog 13, Python 3, GNU make, the sky130A kit unde
 | `make demo` | builds the calibration logic and runs the whole-macro bench at tt, printing its figures |
 | `make test` | builds everything from source, runs the project's own tests, runs `signoff run` on each configuration in `signoff/`, and prints the open list |
 | `make capcompare` | runs the critical-charge benches at tt for the cell with its capacitors across Q and QB and for a copy with the same plates taken to VSS |
+| `make crossings` | runs the short block benches once at each crossing corner of `tests/crossings.toml` (see Crossings) |
+| `make cells` | fails if the committed delay line or decoder differs from what `scripts/gen_cells.py` writes |
 
 `.ci/run` installs what the build needs and calls `make test`.
 
@@ -96,11 +149,13 @@ While READY is low the state machine holds CAL high, which forces a read of the 
 
 | Path | Contents |
 |---|---|
-| `cells/` | one hand-written subcircuit a block, with the reasons for its sizes beside the devices |
+| `cells/` | one subcircuit a block, with the reasons for its sizes beside the devices; all are hand-written except palcap_delay and palcap_decoder |
 | `rtl/palcap_cal.sv` | calibration state machine |
 | `benches/` | ngspice decks, one for each row of the specification and the project's own rows |
 | `scripts/gen_benches.py` | writes the macro, split and leak decks from one access schedule |
+| `scripts/gen_cells.py` | writes palcap_delay and palcap_decoder |
+| `scripts/crossings.sh` | runs the block benches at the crossing corners |
 | `signoff/` | the sign-off configuration, the copied limits and the open list |
-| `tests/` | the state machine's Icarus testbench, the schedule generator's tests, and test cases |
+| `tests/` | the state machine's Icarus testbench, the generators' tests, test cases, the crossing corners (`crossings.toml`) and the planted faults (`faults/`) |
 | `doc/design_review.rst` | the findings of the plan's review and the test or run that covers each |
 | `doc/failures.md` | design failures met so far, with cause and fix |

@@ -49,3 +49,6 @@ Each whole-macro ngspice run holds about 2.6 GB. Eleven runs at once on a 24 GB 
 
 ## Power printed twice, the second time as failed
 The first whole CI run (commit a2fba1e) printed power_uw = 330 uW at tt and then, after the control block, power_uw = failed. ngspice re-evaluates a netlist `.meas ... param=` line once the control block ends, and that evaluation fails, so signoff found no finite value and failed the power row. The macro deck now takes the supply current and the power inside its control block.
+
+## Delay step off its window at the crossings
+At the crossing corners of `tests/crossings.toml` the delay step ran from 31.6 ps (ff, 1.95 V, -40 C) to 84.5 ps (ss, 1.45 V, -40 C), outside the 35 to 50 ps of the row delay_step, which holds at tt only. The step is two inverter delays and follows the drive current. No change was made, because calibration is meant to take up that spread. The split bench must still be run at the crossing corners to show a lock with at least 100 mV of split there.

@@ -8,9 +8,9 @@ PYTHON_EXE ?= python3
 # Each whole-macro ngspice run holds about 2.6 GB, so the job count is set by free memory as well as cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3200000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 
-.PHONY: all rtl decks layout demo test checks own-tests signoff pending capcompare clean
+.PHONY: all rtl decks cells layout demo test checks own-tests signoff pending capcompare crossings clean
 
-all: rtl decks layout
+all: rtl decks cells layout
 
 rtl:
 	scripts/build_rtl.sh
@@ -23,15 +23,19 @@ layout:
 decks:
 	python3 scripts/gen_benches.py --check
 
-demo: rtl decks layout
+# check that the committed delay line and decoder match their generator
+cells:
+	python3 scripts/gen_cells.py --check
+
+demo: rtl decks cells layout
 	scripts/demo.sh $(CORNER)
 
-own-tests: rtl decks
+own-tests: rtl decks cells
 	tests/run_cal_tb.sh
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # run every configuration, then fail if any of them failed
-signoff: rtl decks layout
+signoff: rtl decks cells layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config with $(JOBS) jobs"; \
 	  signoff run $$config -j $(JOBS) || status=1; \
@@ -50,6 +54,10 @@ checks: own-tests signoff pending
 # compare the two capacitor connections with the qcrit bench
 capcompare: rtl
 	scripts/capcompare.sh
+
+# run the short block benches once at each crossing corner, outside CI
+crossings: rtl cells
+	scripts/crossings.sh
 
 clean:
 	rm -rf build

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A read that leaves Q unchanged gives a measure no crossing, which keeps its old value.
      - Moderate
      - Every read of the macro bench returns the complement of the Q already shown, and the bench prints how many reads it timed.
-     - The macro bench, whose ``reads_timed`` must equal ``reads_planned`` (36). The schedule is checked by ``tests/test_gen_benches.py``.
+     - The macro bench, whose ``reads_timed`` must equal ``reads_planned`` (32). The schedule is checked by ``tests/test_gen_benches.py``.
    * - R7
      - The code wrapped from 15 to 0, and a raised FAIL reached no row.
      - Moderate
@@ -72,3 +72,53 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Serious
      - A fixed-seed mismatch bench for palcap_sense and palcap_sense_replica at 1.45 V, with rows on the data amplifier's offset sigma and the replica's skew.
      - The offset bench (rows ``sense_offset_sigma`` and ``replica_skew`` of the project's configuration).
+
+Review of the landed macro and the drawn core
+---------------------------------------------
+
+Once the whole macro worked in schematic at every corner, the macro as built and the plan for the drawn core were read again. The findings M1 to M5 come from the landed netlists and their CI run, and D1 and D2 from the plan for the layout and the run time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A clean-clone CI run took 83 minutes of wall time and 547 minutes of CPU, 96% of it in the fifteen whole-macro runs, so CI would not land on a 2-core machine. The bridges of the logic cut ngspice's truncation-error tolerance from 7 to 1, and restoring it moved the lock code at ss, ff, sf and fs.
+     - Serious
+     - The solver settings stay strict. The macro and split benches start their pattern in the cycle after READY, the macro's inverse pass alternates writes and reads and carries the power window, and each run stops after its last access.
+     - Macro and split runs before and after the change at every corner, with equal lock codes and calibration cycles (README, Run time). ``make test`` prints its wall and CPU time.
+   * - M2
+     - The lock pairs ss with high MIM capacitance, so a weak cell with a thin capacitor (ss with low capacitance, 1.45 V, 85 C) was run by no row.
+     - Moderate
+     - ``make crossings`` runs the block benches at that corner and at the other crossings that the ranges allow.
+     - ``make crossings`` (README, Crossings).
+   * - M3
+     - The replica's sense nodes trail its bitlines through the 1 um pass devices, so calibration locks with 400 to 830 mV on the bitlines, and no bench showed the split that the data amplifiers decide on.
+     - Moderate
+     - The split bench prints the split on the data amplifiers' sense nodes and on the replica's beside the bitline splits. The lag is explained in the README.
+     - The split bench (``sense_split_mv``, ``replica_sense_mv``) at every corner and both temperature ends.
+   * - M4
+     - ``cells/palcap_delay.spice`` and ``cells/palcap_decoder.spice`` came from a script that was not committed.
+     - Moderate
+     - ``scripts/gen_cells.py`` writes both, and ``make cells`` fails when a committed file differs from it.
+     - ``tests/test_gen_cells.py`` and ``make cells`` in ``make test``.
+   * - M5
+     - The supply power was 330 uW against 400 uW at tt in schematic, and the extracted bitlines and plates add to it.
+     - Watch
+     - The macro simulates the extracted array.
+     - The row ``power`` in ``signoff run signoff/palcap.toml``.
+   * - D1
+     - The drawn cells are checked as top cells, so a cell whose taps sit only in the array fails Magic's nwell.4 and LVS finds floating bodies, and an array schematic that instantiates palcap_row from another file cannot be matched.
+     - Serious
+     - Each drawn cell ties its own wells, and ``cells/palcap_array.spice`` defines palcap_row itself.
+     - ``signoff run signoff/palcap_array.toml`` (drc, lvs, pex).
+   * - D2
+     - Even with the pattern started at READY, the whole-macro runs left too little of CI's CPU for the extracted array, the faults and the model, and the run-time settings that helped moved the lock code.
+     - Serious
+     - The runs end at their last access, the power cycles sit in the inverse pass, and the split is read right after READY. Planted faults aim at short benches.
+     - ``make test`` prints its wall and CPU time, recorded in the README.

@@ -16,7 +16,9 @@ corners=$(python3 -c 'import sys, tomllib; [print(c["name"], c["vdd"], c["temp"]
 # Run each bench once at each corner
 # The corner's supply and temperature go in with --at, because signoff sim lets a
 # row's own at replace them (qcrit would run at 85 C at every corner).
-benches="qcrit qcrit_ratio snm:100 offset:30 delay cosim"
+# Pick a subset with BENCHES
+# The split bench is a whole-macro run of about 5 minutes a corner.
+benches=${BENCHES:-"qcrit qcrit_ratio snm:100 offset:30 delay cosim split"}
 void=0
 while read -r corner vdd temp; do
   for entry in $benches; do

@@ -8,7 +8,7 @@ out="build/signoff/demo"
 cd "$root"
 
 # Start the run and follow its log
-echo "demo: calibration and two writes and reads of the whole macro at $corner, about 5 minutes of one core"
+echo "demo: calibration and two writes and reads of the whole macro at $corner, about 8 minutes of one core"
 rm -rf "$out"
 signoff sim tests/demo.toml demo --corner "$corner" --out "$out" > build/demo.log 2>&1 &
 run=$!

@@ -65,7 +65,21 @@ The plot was made with `klayout -zz -r scripts/plot_layout.py` from the layout t
 | Wiring capacitance | | 8.34 fF (cell), 7.82 fF (plain cell), 1,965 fF (array) | capacitance only |
 | Planted fault, via3 missing on one strap | caught | caught by LVS of palcap_cell | `tests/faults/layout_missing_via3.patch` |
 
-The whole run took 19 s of wall time. signoff printed 7 s for DRC, 11 s for LVS and 14 s for the critical-charge runs, and the script itself takes under 1 s. The configurations of the macro (`signoff/palcap.toml`) do not use the extracted cells yet, so the macro, split, qcrit and ratio benches there still simulate the schematic cells, which no longer carry their estimated wire loads (see `signoff/pending`).
+The whole run took 19 s of wall time. signoff printed 7 s for DRC, 11 s for LVS and 14 s for the critical-charge runs, and the script itself takes under 1 s.
+
+`signoff/palcap.toml` lists the same three cells with their layouts, so the macro, split, leak, qcrit, qcrit_ratio and snm benches simulate Magic's extraction (capacitance only) in place of the schematic cells, whose estimated wire loads were removed for LVS. The array's extraction is flat, so an inner node such as row 0, column 0's q is `xcore.xarray.xr0_xc0_q`. The replica column and the periphery stay schematic with their estimated loads. The read SNM is a DC figure, where the extracted capacitance plays no part, so the extracted cell gives the schematic's devices and their figure.
+
+The extraction raises the critical charge of both cells, because it adds the wiring capacitance of q and qb. It adds more to the plain cell in proportion, so the ratio falls.
+
+| Corner | Critical charge, schematic with estimates | Critical charge, extracted | Ratio, schematic with estimates | Ratio, extracted |
+|---|---|---|---|---|
+| tt | 44.2 fC | 50.08 fC | 3.33 | 2.78 |
+| ss | 48.9 fC | 54.73 fC | | 3.15 |
+| ff | 39.8 fC | 45.73 fC | | 2.43 |
+| sf | 48.0 fC | 53.79 fC | | 3.17 |
+| fs | 40.9 fC | 46.81 fC | | 2.45 |
+
+The critical charge is at 1.45 V and 85 C and the ratio at 1.8 V and 27 C, each at the corner's process and MIM capacitance. The schematic figures are from CI at commit 232e919 and from `signoff sim signoff/palcap.toml qcrit_ratio --corner tt` at commit a2fba1e, the extracted critical charge from `signoff run signoff/palcap_array.toml` at commit b86c322, and the extracted ratio from `signoff sim signoff/palcap.toml qcrit_ratio --corner C` at commit 493bf05.
 
 ### Capacitor connection
 
@@ -80,7 +94,23 @@ A strike must move a node by about VDD against a capacitor across the nodes, but
 
 ### Run time
 
-The whole-macro bench has about 3,000 MOSFETs and 17,294 equations, because the kit's models give every MOSFET three body nodes. In the CI run at commit a2fba1e its tt run took 39 minutes of ngspice analysis time with six other runs on the machine, against the plan's budget of 15 minutes on one core, so the budget is not met and stands in `signoff/pending` (macro_runtime). A run on its own had used 1,351 s of CPU when it was stopped before its end, so the budget is missed on a quiet machine as well. Each such run holds about 2.6 GB, and `make signoff` sets its job count from free memory.
+The whole-macro bench has about 3,250 MOSFETs and 17,636 equations, because the kit's models give every MOSFET three body nodes. The logic's bridges make ngspice cut its truncation-error tolerance from 7 to 1, and a looser setting moved the lock code at ss, ff, sf and fs (`doc/failures.md`), so the solver settings stay strict and the cost is cut in the schedules. The macro and split benches run the calibration logic and a generated pin stimulus in one Icarus top, which starts the pattern in the cycle after READY. The macro's inverse pass alternates each write with its read-back and carries the power window, and each run stops with `stop when` once the stimulus has played its last access.
+
+The table compares the schedules on the same circuit (schematic cells with their estimated wire loads). The "before" runs are the benches of commit 232e919, the "after" runs those of commit cddcb2d, each started with `signoff sim signoff/palcap.toml BENCH --corner C` with `rusage all` added to a scratch copy of the deck. Up to nine runs shared the 8-core machine, and the CPU time is the user time of the whole command.
+
+| Run | Simulated time | Time points (rejected) | Newton iterations | CPU | Lock code, cycles | Figures |
+|---|---|---|---|---|---|---|
+| macro at ss, before | 1,930 ns | 55,339 (16,848) | 213,985 | 46.6 min | 5, 7 | access 2.621 ns, power 210.41 uW, 36 of 36 reads |
+| macro at ss, after | 1,489 ns | 42,190 (12,814) | 163,103 | 35.7 min | 5, 7 | access 2.618 ns, power 210.07 uW, 32 of 32 reads |
+| macro at tt, after | 1,549 ns | 41,876 (11,079) | 160,043 | 35.9 min | 8, 10 | access 1.285 ns, power 330.09 uW, 32 of 32 reads |
+| split at tt, 85 C, before | 570 ns | 13,698 (4,180) | 51,151 | 26.7 min for both temperatures | 7 | 485.8 mV |
+| split at tt, 85 C, after | 279 ns | 6,502 (1,951) | 24,342 | 13.2 min for both temperatures | 7 | 487.0 mV |
+| split at tt, -40 C, before | 570 ns | 15,388 (4,660) | 60,270 | | 6 | 656.7 mV |
+| split at tt, -40 C, after | 259 ns | 6,769 (2,011) | 26,402 | | 6 | 656.5 mV |
+
+The macro runs after the change gave the strict run's lock code and calibration cycles at every corner (8, 5, 8, 6 and 7 at tt, ss, ff, sf and fs), and read access within 0.15% of it (1.2852, 2.6179, 0.996, 2.2388 and 2.0181 ns against 1.285, 2.621, 0.996, 2.241 and 2.018 ns). SPLIT_CHECK
+
+The change cuts a macro run by about a quarter and a split run by half, which is short of the targets. A macro run with the extracted array took 36.8 min of CPU at tt and 37.5 min at ss with only two runs on the machine (`signoff sim` at commit b85eaec, 42,160 and 42,995 time points), so the macro bench misses its 15-minute budget by more than a factor of 2 whether the machine is loaded or not. Matrix loading took 68% of that time, factoring 15% and truncation-error checks 5%, and 27% of the time points were rejected. The macro bench's budget and the CPU time of `make test` stand in `signoff/pending` with their figures.
 
 ## Crossings
 
@@ -98,40 +128,41 @@ For each corner the script calls `signoff sim tests/crossings.toml BENCH --corne
 
 Note that `signoff sim` lets a row's own `at` replace the corner's supply and temperature, for the keys that the row names. Without `--at`, the qcrit bench runs at 1.45 V and 85 C at every corner, and the offset bench takes its temperature from the corner but its supply from the row. Given on the command line, `--at` replaces both the corner's value and the row's, so every figure below was taken at the supply and temperature of its corner, even where the row names other conditions (qcrit_ratio at 1.8 V and 27 C, snm at 1.45 V).
 
-Every figure is from the schematic and was printed by `make crossings` from the sources of commit 65c981a (11 minutes of wall time with two jobs). Each limit is that of the row of the specification or of the project, which states its own supply and temperature, and delay_step holds at tt only.
+The figures were printed by `make crossings` from the sources of commit 493bf05, where the critical-charge, ratio and read SNM benches simulate the extracted cells and the offset, delay and cosim benches the schematic. Each limit is that of the row of the specification or of the project, which states its own supply and temperature, and delay_step holds at tt only.
 
 | Figure | Limit | cross_ss_cold_1v45 | cross_ff_hot_1v45 | cross_ff_cold_1v95 | cross_ss_rc_low | cross_ff_rc_high |
 |---|---|---|---|---|---|---|
-| Critical charge, worst node and state | at least 12 fC (16 fC stretch) | 45.39 fC, met | 45.21 fC, met | 63.90 fC, met | 38.09 fC, met | 71.39 fC, met |
-| Critical charge over the plain cell | at least 2 | 4.11, met | 3.51, met | 3.08, met | 3.17, met | 3.43, met |
-| Read SNM, mean of 100 samples | at least 30 mV | 321.9 mV, met | 291.8 mV, met | 386.2 mV, met | 324.8 mV, met | 336.7 mV, met |
-| Read SNM, sigma of 100 samples | at most 173.75 mV | 7.62 mV, met | 7.97 mV, met | 8.04 mV, met | 7.79 mV, met | 8.55 mV, met |
-| Read SNM, mean minus 4 sigma (goal read_snm_4sigma) | at least 30 mV | 291.4 mV, met | 259.9 mV, met | 354.0 mV, met | 293.6 mV, met | 302.5 mV, met |
-| Sense amplifier offset, sigma of 30 samples | at most 15 mV | 8.24 mV, met | 8.73 mV, met | 8.41 mV, met | 8.69 mV, met | 8.77 mV, met |
+| Critical charge, worst node and state (extracted) | at least 12 fC (16 fC stretch) | 51.50 fC, met | 51.07 fC, met | 71.73 fC, met | 43.96 fC, met | 78.91 fC, met |
+| Critical charge over the plain cell (extracted) | at least 2 | 3.23, met | 2.87, met | 2.64, met | 2.59, met | 2.92, met |
+| Read SNM, mean of 100 samples | at least 30 mV | 321.9 mV, met | 291.7 mV, met | 386.1 mV, met | 324.7 mV, met | 336.6 mV, met |
+| Read SNM, sigma of 100 samples | at most 173.75 mV | 7.49 mV, met | 7.45 mV, met | 7.36 mV, met | 7.40 mV, met | 7.72 mV, met |
+| Read SNM, mean minus 4 sigma (goal read_snm_4sigma) | at least 30 mV | 291.9 mV, met | 262.0 mV, met | 356.7 mV, met | 295.1 mV, met | 305.8 mV, met |
+| Sense amplifier offset, sigma of 30 samples | at most 15 mV | 8.24 mV, met | 8.73 mV, met | 8.42 mV, met | 8.70 mV, met | 8.77 mV, met |
 | Replica amplifier skew, smallest of 30 samples | at least 120 mV | 131.0 mV, met | 170.5 mV, met | 210.1 mV, met | 152.5 mV, met | 257.6 mV, met |
-| Delay step, mean of 15 | 35 to 50 ps (a row at tt only) | 84.5 ps, missed | 52.5 ps, missed | 31.6 ps, missed | 75.9 ps, missed | 33.7 ps, missed |
+| Delay step, mean of 15 | 35 to 50 ps (a row at tt only) | 84.5 ps | 52.5 ps | 31.6 ps | 75.9 ps | 33.7 ps |
 | Delay, code 0 and code 15 | none | 1037 and 2304 ps | 505 and 1292 ps | 282 and 756 ps | 830 and 1968 ps | 293 and 799 ps |
 | Calibration cycles for a first pass at code 5 | 8 | 8, met | 8, met | 8, met | 8, met | 8, met |
 
 Every block works at every crossing. The delay line gave all 32 edges with its 15 steps within 0.5 ps of each other, the offset bench's brackets held in every sample, and the logic locked code 6.
 
-The delay step misses the window of the row delay_step at all five crossings. That row holds at tt only, because calibration takes up the spread of the step over the corners. The step is two inverter delays, so it follows the drive current, from 31.6 ps at ff, 1.95 V, -40 C to 84.5 ps at ss, 1.45 V, -40 C. No circuit was changed. Whether each crossing still locks a code with at least 100 mV of split is shown only by the split bench, which has not been run at these corners.
+The delay step leaves the window of the row delay_step at all five crossings, which that row does not cover, because it holds at tt only and calibration takes up the spread of the step over the corners. The step is two inverter delays, so it follows the drive current, from 31.6 ps at ff, 1.95 V, -40 C to 84.5 ps at ss, 1.45 V, -40 C. Whether each crossing still locks a code with at least 100 mV of split is shown only by the split bench, which has not been run at these corners (`signoff/pending`, crossings).
 
 The replica skew grows with the overdrive, from 131 mV at ss, 1.45 V, -40 C to 258 mV at ff, 1.95 V with high passives. Its only row is a lower bound, but the design review (finding R1) planned 120 to 150 mV. A larger skew makes calibration lock later, which the split bench at the crossings must also show to leave code 15 free.
 
-The critical charge is lowest with slow transistors and low MIM capacitance at 1.45 V and 85 C (38.09 fC), and the ratio over the plain cell is lowest with fast transistors at 1.95 V and -40 C (3.08).
+The critical charge is lowest with slow transistors and low MIM capacitance at 1.45 V and 85 C (43.96 fC extracted, 38.09 fC on the schematic with estimates at commit 65c981a), and the ratio over the plain cell is lowest there too (2.59).
 
 The whole-macro benches (macro, split, leak) were not run at the crossings.
 
 ## Planted faults
 
-Each fault is a patch that `signoff run` applies to a copy of the project, where the row that it names must fail.
+Each fault is a patch that `signoff run` applies to a copy of the project, where the check that it names must fail.
 
-| Fault | Patch | Row | Slip |
-|---|---|---|---|
-| replica_skew_swapped | `tests/faults/replica_skew_swapped.patch` | replica_skew | the long channel (l=0.54) of the replica latch is put on xmn2, the BLB side, in place of xmn1 |
+| Fault | Configuration | Patch | Check | Slip |
+|---|---|---|---|---|
+| replica_skew_swapped | `signoff/palcap.toml` | `tests/faults/replica_skew_swapped.patch` | row replica_skew | the long channel (l=0.54) of the replica latch is put on xmn2, the BLB side, in place of xmn1 |
+| layout_missing_via3 | `signoff/palcap_array.toml` | `tests/faults/layout_missing_via3.patch` | LVS of palcap_cell | one strap's via3 is left out of the drawing script, so one top plate floats |
 
-`signoff run signoff/palcap.toml --only faults -j 1` at commit 65c981a ran the row replica_skew alone on the patched copy, 150 runs in 393 s. Every run printed `bracket_failures = 1` and no skew, because the amplifier resolved OK high with no split, so the row failed. The faults check then started the whole specification on the clean tree, the macro bench first, to show that the row passes without the patch. That run was stopped after about 10 minutes, so the faults check itself has not given a verdict yet.
+The offset bench searches the replica skew over both signs, so the swapped latch prints a figure of its own instead of no value. On a copy with the patch, `signoff sim signoff/palcap.toml offset --corner tt --at vdd=1.45 --samples 3` printed skews from -166.5 to -159.4 mV, each under the row's 120 mV. A missing plate would still leave a critical charge far above 12 fC, so the layout fault is aimed at LVS, which finds the floating top plate. FAULT_RESULTS
 
 ## Commands
 
@@ -139,8 +170,8 @@ You need ngspice 45, Icarus Verilog 13, Python 3, GNU make, the sky130A kit unde
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the calibration logic and runs the whole-macro bench at tt, printing its figures |
-| `make test` | builds everything from source, runs the project's own tests, runs `signoff run` on each configuration in `signoff/`, and prints the open list |
+| `make demo` | builds what it needs, calibrates the whole macro at tt (`CORNER=ss` for another corner), writes and reads back two words, and prints each step as the run reaches it and the figures at the end, in about 10 minutes of one core |
+| `make test` | builds everything from source, runs the project's own tests, runs `signoff run` on each configuration in `signoff/`, prints the open list, and ends with its wall and CPU time |
 | `make layout` | draws the bitcell, the plain cell and the array into `build/gds/` |
 | `make capcompare` | runs the critical-charge benches at tt for the cell with its capacitors across Q and QB and for a copy with the same plates taken to VSS |
 | `make crossings` | runs the short block benches once at each crossing corner of `tests/crossings.toml` (see Crossings) |
@@ -175,11 +206,13 @@ While READY is low the state machine holds CAL high, which forces a read of the 
 | `cells/` | one subcircuit a block, with the reasons for its sizes beside the devices; all are hand-written except palcap_delay and palcap_decoder |
 | `rtl/palcap_cal.sv` | calibration state machine |
 | `benches/` | ngspice decks, one for each row of the specification and the project's own rows |
-| `scripts/gen_benches.py` | writes the macro, split and leak decks from one access schedule |
+| `scripts/gen_benches.py` | writes the macro, split, leak and demonstration decks and their Icarus tops (`benches/palcap_*_stim.sv`) from one access schedule |
 | `scripts/draw_array.py` | draws the bitcell, the plain cell and the array |
 | `scripts/plot_layout.py` | plots the bitcell layout into `doc/palcap_cell_layout.png` |
 | `scripts/gen_cells.py` | writes palcap_delay and palcap_decoder |
 | `scripts/crossings.sh` | runs the block benches at the crossing corners |
+| `scripts/demo.sh` | runs and follows the demonstration deck (`tests/demo.toml`) |
+| `scripts/timed.py` | prints the wall and CPU time of `make test` |
 | `signoff/` | the sign-off configurations, the copied limits and the open list |
 | `tests/` | the state machine's Icarus testbench, the generators' tests, test cases, the crossing corners (`crossings.toml`) and the planted faults (`faults/`) |
 | `doc/design_review.rst` | the findings of the plan's review and the test or run that covers each |

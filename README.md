@@ -108,9 +108,28 @@ The table compares the schedules on the same circuit (schematic cells with their
 | split at tt, -40 C, before | 570 ns | 15,388 (4,660) | 60,270 | | 6 | 656.7 mV |
 | split at tt, -40 C, after | 259 ns | 6,769 (2,011) | 26,402 | | 6 | 656.5 mV |
 
-The macro runs after the change gave the strict run's lock code and calibration cycles at every corner (8, 5, 8, 6 and 7 at tt, ss, ff, sf and fs), and read access within 0.15% of it (1.2852, 2.6179, 0.996, 2.2388 and 2.0181 ns against 1.285, 2.621, 0.996, 2.241 and 2.018 ns). SPLIT_CHECK
+The macro runs after the change gave the strict run's lock code and calibration cycles at every corner (8, 5, 8, 6 and 7 at tt, ss, ff, sf and fs), and read access within 0.15% of it (1.2852, 2.6179, 0.996, 2.2388 and 2.0181 ns against 1.285, 2.621, 0.996, 2.241 and 2.018 ns). The split runs after the change gave the strict run's lock code at all ten points (five corners, -40 and 85 C) and bitline splits within 0.5% of it (the largest difference 0.43%, at ss and -40 C). The strict split figures were run for this comparison from the benches of commit 232e919, except those at sf, -40 C and fs, 85 C, which are from CI at that commit.
 
 The change cuts a macro run by about a quarter and a split run by half, which is short of the targets. A macro run with the extracted array took 36.8 min of CPU at tt and 37.5 min at ss with only two runs on the machine (`signoff sim` at commit b85eaec, 42,160 and 42,995 time points), so the macro bench misses its 15-minute budget by more than a factor of 2 whether the machine is loaded or not. Matrix loading took 68% of that time, factoring 15% and truncation-error checks 5%, and 27% of the time points were rejected. The macro bench's budget and the CPU time of `make test` stand in `signoff/pending` with their figures.
+
+### Replica path
+
+Both amplifiers take their bitlines through 1 um PMOS pass devices until SAE rises, and then decide on the split that their sense nodes hold. A read bitline falls by 2 to 3 mV each picosecond, and a sense node follows it through the pass device's on-resistance into the latch's gate and drain capacitance, so it trails its bitline by roughly the slope times that time constant, about 200 mV at SAE. The replica's latch devices are 6 um wide for a low skew sigma against the data amplifiers' 2 um, so its sense nodes lag a little more (208 mV against 191 mV at tt, 85 C). The replica passes once its sense-node split exceeds its skew, and the state machine adds one step. The data amplifiers therefore see at least the replica's sense-node split at lock, and the bitlines carry the lag on top, which is why calibration locks with 400 to 830 mV on the bitlines. The split bench prints all four splits at the SAE edge of the reads after lock.
+
+| Corner | Temperature | Lock code | Bitline split, worst column | Sense-node split, worst data amplifier | Replica bitline split | Replica sense-node split |
+|---|---|---|---|---|---|---|
+| tt | -40 C | 6 | 656.5 mV | 295.4 mV | 590.6 mV | 208.0 mV |
+| tt | 85 C | 7 | 487.0 mV | 295.6 mV | 421.5 mV | 213.9 mV |
+| ss | -40 C | 5 | 632.2 mV | 277.4 mV | 575.0 mV | 195.7 mV |
+| ss | 85 C | 6 | 428.4 mV | 255.1 mV | 378.2 mV | 185.1 mV |
+| ff | -40 C | 7 | 703.2 mV | 322.6 mV | 628.0 mV | 227.3 mV |
+| ff | 85 C | 7 | 471.0 mV | 278.5 mV | 408.4 mV | 198.5 mV |
+| sf | -40 C | 6 | 831.6 mV | 273.6 mV | 773.9 mV | 193.4 mV |
+| sf | 85 C | 7 | 553.1 mV | 283.7 mV | 497.5 mV | 205.1 mV |
+| fs | -40 C | 6 | 500.3 mV | 268.2 mV | 439.6 mV | 188.4 mV |
+| fs | 85 C | 7 | 410.7 mV | 278.7 mV | 346.6 mV | 200.2 mV |
+
+The figures are at 1.45 V, from `signoff sim signoff/palcap.toml split --corner C` on the schematic cells with their estimated wire loads (commit cddcb2d). The smallest split that a data amplifier decides on is 255.1 mV (ss, 85 C), against the 100 mV that the row bitline_split asks of the bitlines and a sense-amplifier offset sigma of about 9 mV. The lag costs read time but no margin, so it was left as it is.
 
 ## Crossings
 

@@ -25,10 +25,11 @@ xc1 VDD q sky130_fd_pr__cap_mim_m3_1 w=2.26 l=1.27
 xc2 q VDD sky130_fd_pr__cap_mim_m3_1 w=2.26 l=1.27
 
 * wire estimates
-* bitlines on 5.5 um of metal2, wordline on 4.0 um of metal1, bitlines under the plates
-cbl BL VSS 0.66f
-cblb BLB VSS 0.66f
-cwl WL VSS 0.4f
-cblq BL q 0.1f
-cblbqb BLB VDD 0.1f
+* The extracted array carries 19.5 fF on each bitline and 18 fF on each wordline, so the
+* replica column takes the same per cell and its bitlines fall no faster than a data column's.
+cbl BL VSS 0.95f
+cblb BLB VSS 0.95f
+cwl WL VSS 1.13f
+cblq BL q 0.27f
+cblbqb BLB VDD 0.25f
 .ends palcap_cell_replica

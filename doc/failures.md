@@ -64,3 +64,6 @@ The rail mcons sat 0.065 um from the cell edge. Each cell passed on its own, but
 
 ## Delay step off its window at the crossings
 At the crossing corners of `tests/crossings.toml` the delay step ran from 31.6 ps (ff, 1.95 V, -40 C) to 84.5 ps (ss, 1.45 V, -40 C), outside the 35 to 50 ps of the row delay_step, which holds at tt only. The step is two inverter delays and follows the drive current. No change was made, because calibration is meant to take up that spread. The split bench must still be run at the crossing corners to show a lock with at least 100 mV of split there.
+
+## Replica column lighter than the extracted data columns
+Once the macro simulated the extracted array, each data bitline carried 19.5 fF of wiring, while the replica cells kept the 0.66 fF a cell that the plan's pitch had given (about 12 fF a bitline). At the crossing corners the replica's bitlines split faster than any data column's (593 mV against 441 mV at ss, 1.45 V, -40 C), so calibration locked about one code early. The replica cell's estimates now follow the extraction (0.95 fF to the rails and 0.27 fF to q a bitline, 1.13 fF a wordline), and the split bench at tt and ss gives the replica and the worst data column within 4% of each other (380.6 mV against 375.0 mV at ss, 85 C).

@@ -23,27 +23,20 @@ PALCAP is a 16-word by 16-bit radiation-tolerant SRAM macro on SKY130 for a spac
 
 ## Results
 
-Every figure in this table is from the schematic, with the estimated wire loads that the cells carried before they were drawn, and was printed on 2026-12-23 by the command in the last column, from the sources of commit a2fba1e. `make test` runs every row at every corner, and leaves the whole table in `build/signoff/palcap/spec/table.md`.
+Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit 81836ed, with the extracted array and cells and the schematic periphery. That run ended in SIGNOFF OPEN for `signoff/palcap.toml`, where only the rows on `signoff/pending` failed, and SIGNOFF PASS for `signoff/palcap_array.toml`. It took 47.5 min of wall time and 291.5 min of CPU on 8 cores. The whole table is left in `build/signoff/palcap/spec/table.md`. No datasheet exists yet.
 
-| Figure | Limit | Result | Conditions | Run |
-|---|---|---|---|---|
-| Wrong bits, whole macro (function_tt) | 0 | 0 | tt, 1.8 V, 27 C | `make test` at commit a2fba1e (tt run of `signoff run`) |
-| Lock code, calibration cycles | 4 to 10 at tt (the plan's range, not a row of the specification) | code 8, 10 cycles | tt, 1.8 V, 27 C | same run |
-| Timed reads | 36 planned | 36 | tt, 1.8 V, 27 C | same run |
-| Read access, CLK to slowest Q | at most 8 ns | 1.29 ns | tt, 1.8 V, 27 C | same run |
-| Supply power, alternating reads and writes | at most 400 uW | 330 uW, printed by the deck but not judged in that run (see `doc/failures.md`) | tt, 1.8 V, 27 C | same run |
-| Bitline split at SAE, worst column | at least 100 mV | 485.8 mV (replica 420.9 mV, code 7) at 85 C, 656.7 mV at -40 C | tt, 1.45 V | `signoff sim signoff/palcap.toml split --corner tt` |
-| Bitline split at SAE, worst column of all runs | at least 100 mV | 411.9 mV (fs, 85 C) | tt, ss, ff, sf, fs at 1.45 V, -40 and 85 C | `signoff sim signoff/palcap.toml split --corner C` for each corner |
-| Bitline split at SAE, worst column | at least 100 mV | 427.6 mV (replica 377.5 mV, code 6) at 85 C, 634.9 mV at -40 C | ss, 1.45 V | `signoff sim signoff/palcap.toml split --corner ss` |
-| Critical charge, worst node and state | at least 12 fC | 44.24 fC | tt, 1.45 V, 85 C | `signoff sim signoff/palcap.toml qcrit --corner tt` |
-| Critical charge over the plain cell | at least 2 | 3.33 (57.70 fC against 17.35 fC) | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml qcrit_ratio --corner tt` |
-| Read SNM, mean and sigma of 100 samples | mean at least 30 mV | 308.4 mV, sigma 7.9 mV (85 C); 309.3 mV, sigma 7.7 mV (-40 C) | tt, 1.45 V | `signoff sim signoff/palcap.toml snm --corner tt --samples 100` |
-| Sense amplifier offset, sigma of 30 samples | at most 15 mV | 8.51 mV | tt, 1.45 V, 27 C | `signoff sim signoff/palcap.toml offset --corner tt --at vdd=1.45 --samples 30` |
-| Replica amplifier skew, smallest of 30 samples | at least 120 mV | 143.4 mV | tt, 1.45 V, 27 C | same run |
-| Delay step, mean of 15 | 35 to 50 ps | 42.0 ps (code 0 at 400 ps, code 15 at 1031 ps) | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml delay --corner tt` |
-| Calibration cycles for a first pass at code 5 | 8 | 8 | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml cosim --corner tt` |
-| Hold leakage, clock stopped | at most 1 uA at ff (stretch) | 0.043 uA | tt, 1.8 V, 27 C | `signoff sim signoff/palcap.toml leak --corner tt` |
-| Hold leakage, clock stopped (stretch row, not met) | at most 1 uA | 8.78 uA | ff, 1.95 V, 85 C | `make test` at commit a2fba1e |
+| Figure | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| Wrong bits, whole macro (function_tt, function) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Lock code, calibration cycles | none | 9, 11 | 6, 8 | 10, 12 | 7, 9 | 8, 10 |
+| Timed reads | 32 planned | 32 | 32 | 32 | 32 | 32 |
+| Read access, CLK to slowest Q | at most 8 ns | 1.329 ns | 2.705 ns | 1.064 ns | 2.313 ns | 2.085 ns |
+| Supply power, alternating reads and writes | at most 400 uW at tt | 356.2 uW | 222.0 uW | 444.6 uW (not a row) | 212.9 uW | 233.7 uW |
+| Bitline split at SAE, worst column, 1.45 V, -40 and 85 C | at least 100 mV | 453.9, 357.0 mV | 440.8, 380.6 mV | 484.4, 407.1 mV | 548.4, 464.1 mV | 362.2, 311.6 mV |
+| Split on the sense nodes, worst data amplifier, -40 and 85 C | none | 226.7, 227.9 mV | 212.9, 253.4 mV | 242.9, 264.3 mV | 199.3, 267.6 mV | 211.8, 221.5 mV |
+| Hold leakage, clock stopped (stretch) | at most 1 uA at ff | | | 8.71 uA, missed | | |
+
+The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The critical charge, ratio, read SNM, offset, skew, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and, for the drawn cells, in the sections below. Both planted faults were caught.
 
 ### Drawn core
 
@@ -110,7 +103,7 @@ The table compares the schedules on the same circuit (schematic cells with their
 
 The macro runs after the change gave the strict run's lock code and calibration cycles at every corner (8, 5, 8, 6 and 7 at tt, ss, ff, sf and fs), and read access within 0.15% of it (1.2852, 2.6179, 0.996, 2.2388 and 2.0181 ns against 1.285, 2.621, 0.996, 2.241 and 2.018 ns). The split runs after the change gave the strict run's lock code at all ten points (five corners, -40 and 85 C) and bitline splits within 0.5% of it (the largest difference 0.43%, at ss and -40 C). The strict split figures were run for this comparison from the benches of commit 232e919, except those at sf, -40 C and fs, 85 C, which are from CI at that commit.
 
-The change cuts a macro run by about a quarter and a split run by half, which is short of the targets. A macro run with the extracted array took 36.8 min of CPU at tt and 37.5 min at ss with only two runs on the machine (`signoff sim` at commit b85eaec, 42,160 and 42,995 time points), so the macro bench misses its 15-minute budget by more than a factor of 2 whether the machine is loaded or not. Matrix loading took 68% of that time, factoring 15% and truncation-error checks 5%, and 27% of the time points were rejected. The macro bench's budget and the CPU time of `make test` stand in `signoff/pending` with their figures.
+The change cuts a macro run by about a quarter and a split run by half, which is short of the targets. A macro run with the extracted array took 36.8 min of CPU at tt and 37.5 min at ss with only two runs on the machine (`signoff sim` at commit b85eaec, 42,160 and 42,995 time points), so the macro bench misses its 15-minute budget by more than a factor of 2 whether the machine is loaded or not. Matrix loading took 68% of that time, factoring 15% and truncation-error checks 5%, and 27% of the time points were rejected. The whole of `make test` took 47.5 min of wall time and 291.5 min of CPU on 8 cores at commit 81836ed, against targets of 60 and 180 min. The macro bench's budget and the CPU time of `make test` stand in `signoff/pending` with their figures.
 
 ### Replica path
 
@@ -129,7 +122,7 @@ Both amplifiers take their bitlines through 1 um PMOS pass devices until SAE ris
 | fs | -40 C | 6 | 500.3 mV | 268.2 mV | 439.6 mV | 188.4 mV |
 | fs | 85 C | 7 | 410.7 mV | 278.7 mV | 346.6 mV | 200.2 mV |
 
-The figures are at 1.45 V, from `signoff sim signoff/palcap.toml split --corner C` on the schematic cells with their estimated wire loads (commit cddcb2d). The smallest split that a data amplifier decides on is 255.1 mV (ss, 85 C), against the 100 mV that the row bitline_split asks of the bitlines and a sense-amplifier offset sigma of about 9 mV. The lag costs read time but no margin, so it was left as it is.
+The figures are at 1.45 V, from `signoff sim signoff/palcap.toml split --corner C` on the schematic cells with their estimated wire loads (commit cddcb2d). The smallest split that a data amplifier decides on is 255.1 mV (ss, 85 C), against the 100 mV that the row bitline_split asks of the bitlines and a sense-amplifier offset sigma of about 9 mV. The lag costs read time but no margin, so it was left as it is. With the extracted array and the replica column loaded to match it (commit 81836ed), the smallest sense-node split in CI was 199.3 mV (sf, -40 C), and the replica's bitline split stayed within 7% of the worst data column's at every point (Results).
 
 ## Crossings
 
@@ -181,7 +174,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, where
 | replica_skew_swapped | `signoff/palcap.toml` | `tests/faults/replica_skew_swapped.patch` | row replica_skew | the long channel (l=0.54) of the replica latch is put on xmn2, the BLB side, in place of xmn1 |
 | layout_missing_via3 | `signoff/palcap_array.toml` | `tests/faults/layout_missing_via3.patch` | LVS of palcap_cell | one strap's via3 is left out of the drawing script, so one top plate floats |
 
-The offset bench searches the replica skew over both signs, so the swapped latch prints a figure of its own instead of no value. On a copy with the patch, `signoff sim signoff/palcap.toml offset --corner tt --at vdd=1.45 --samples 3` printed skews from -166.5 to -159.4 mV, each under the row's 120 mV. A missing plate would still leave a critical charge far above 12 fC, so the layout fault is aimed at LVS, which finds the floating top plate. FAULT_RESULTS
+The offset bench searches the replica skew over both signs, so the swapped latch prints a figure of its own instead of no value. On a copy with the patch, `signoff sim signoff/palcap.toml offset --corner tt --at vdd=1.45 --samples 3` printed skews from -166.5 to -159.4 mV, each under the row's 120 mV. A missing plate would still leave a critical charge far above 12 fC, so the layout fault is aimed at LVS, which finds the floating top plate. Both were caught by `.ci/run` at commit 81836ed (27 s and 3 s for the fault checks).
 
 ## Commands
 

@@ -157,13 +157,13 @@ The figures were printed by `make crossings` from the sources of commit 493bf05,
 
 Every block works at every crossing. The delay line gave all 32 edges with its 15 steps within 0.5 ps of each other, the offset bench's brackets held in every sample, and the logic locked code 6.
 
-The delay step leaves the window of the row delay_step at all five crossings, which that row does not cover, because it holds at tt only and calibration takes up the spread of the step over the corners. The step is two inverter delays, so it follows the drive current, from 31.6 ps at ff, 1.95 V, -40 C to 84.5 ps at ss, 1.45 V, -40 C. Whether each crossing still locks a code with at least 100 mV of split is shown only by the split bench, which has not been run at these corners (`signoff/pending`, crossings).
+The delay step leaves the window of the row delay_step at all five crossings, which that row does not cover, because it holds at tt only and calibration takes up the spread of the step over the corners. The step is two inverter delays, so it follows the drive current, from 31.6 ps at ff, 1.95 V, -40 C to 84.5 ps at ss, 1.45 V, -40 C. The split bench, run at each crossing with `signoff sim tests/crossings.toml split --corner C --at vdd=V --at temp=T` at commit 94dab23 (extracted array, replica column before its loads were matched to it), locked codes 6 to 9 with worst bitline splits of 441.3, 346.2, 599.1, 319.3 and 481.1 mV and sense-node splits of 215.2, 217.3, 301.1, 202.6 and 296.0 mV (cross_ss_cold_1v45, cross_ff_hot_1v45, cross_ff_cold_1v95, cross_ss_rc_low, cross_ff_rc_high), all above 100 mV, with code 15 left free.
 
 The replica skew grows with the overdrive, from 131 mV at ss, 1.45 V, -40 C to 258 mV at ff, 1.95 V with high passives. Its only row is a lower bound, but the design review (finding R1) planned 120 to 150 mV. A larger skew makes calibration lock later, which the split bench at the crossings must also show to leave code 15 free.
 
 The critical charge is lowest with slow transistors and low MIM capacitance at 1.45 V and 85 C (43.96 fC extracted, 38.09 fC on the schematic with estimates at commit 65c981a), and the ratio over the plain cell is lowest there too (2.59).
 
-The whole-macro benches (macro, split, leak) were not run at the crossings.
+The macro and leak benches were not run at the crossings, and the split bench has not been rerun there since the replica column's loads changed (commit 81836ed).
 
 ## Planted faults
 

@@ -24,6 +24,9 @@ STIM_PINS = ["en", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# nodes written out by a deck that keeps its waveforms
+WAVE_NODES = ["time", "clk", "xcore.wl0", "xcore.sae", "xcore.rbl", "xcore.rblb", "xcore.bl0", "xcore.blb0", "q0"]
+
 
 def edge(cycle):
     return FIRST_EDGE_NS + cycle * PERIOD_NS
@@ -49,6 +52,14 @@ def demo_schedule():
     """Two words written and read back after calibration, for a first run."""
     before = [(1, "w", 0, CHECKER[1])]
     pattern = [("w", 0, CHECKER[0]), ("w", 1, CHECKER[1]), ("r", 0, CHECKER[0]), ("r", 1, CHECKER[1])]
+    return before, pattern
+
+
+def reference_schedule():
+    """Two words written after calibration and read back twice, for the model's reference."""
+    before = [(1, "w", 0, CHECKER[1])]
+    pattern = [("w", 0, CHECKER[0]), ("w", 1, CHECKER[1])]
+    pattern += [("r", 0, CHECKER[0]), ("r", 1, CHECKER[1])] * 2
     return before, pattern
 
 
@@ -260,13 +271,15 @@ def lock_lines(release):
             "end"]
 
 
-def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench", power=True):
+def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench", power=True, wave=False):
     before, pattern = schedule()
     check_schedule(nominal_steps(before, pattern))
     logic, release = logic_lines(name)
     reads = [(index, data) for index, (kind, _, data) in enumerate(pattern) if kind == "r"]
     saved = ("v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) "
              + " ".join(f"v(q{i})" for i in range(16)) + " " + " ".join(f"v(xcore.wl{i})" for i in range(16)))
+    if wave:
+        saved += " " + " ".join(f"v({node})" for node in WAVE_NODES[2:] if node not in ("q0", "xcore.wl0"))
     control, last = run_lines(pattern, saved)
     wl_before = [WL_NONE, WL_NONE]
     for cycle, _, word, _ in before:
@@ -374,6 +387,11 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
              "end",
              "",
              "let access_ns = access * 1e9",
+             *(["",
+                "* waveforms of the run for the datasheet",
+                "set wr_singlescale",
+                "set wr_vecnames",
+                f"wrdata {name}_wave.txt {' '.join(f'v({node})' for node in WAVE_NODES[1:])}"] if wave else []),
              "echo code = $&code",
              "echo cal_cycles = $&cal_cycles",
              f"echo reads_planned = {len(reads)}",
@@ -478,6 +496,262 @@ def leak_deck():
     return lines
 
 
+# split levels at which the wordline deck times the replica's bitlines and sense nodes, in mV
+MODEL_LEVELS_MV = [50, 100, 150, 200, 250, 300, 350, 400]
+# split that the output deck puts on the data amplifiers, about the sense-node split at lock
+MODEL_SPLIT_MV = 200
+
+
+def model_code_sources():
+    """Delay code stepped by one in every cycle, changing while the clock is low."""
+    lines = ["* code steps by one each cycle, 5 ns after the falling edge"]
+    for bit in range(4):
+        width = PERIOD_NS * 2 ** bit
+        lines.append(f"vc{bit} c{bit}s 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - PERIOD_NS / 4 + width:g}n 100p 100p {width - 0.1:g}n {2 * width:g}n)")
+        lines.append(f"xc{bit}buf c{bit}s code{bit} vdrv 0 palcap_buf")
+    return lines
+
+
+def model_sae_deck():
+    """Clock to DLY at every code, DLY to SAE into 17 amplifiers, and SAE to Q at 20 fF."""
+    cycles = 16
+    half = MODEL_SPLIT_MV / 2000
+    lines = ["PALCAP model deck, clock to sense enable and output",
+             "* Written by scripts/gen_benches.py; edit the script, not this deck.",
+             "",
+             *supplies(ramp=False), "",
+             "* clock, one cycle for each code",
+             f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - 0.05:g}n 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS:g}n {cycles})",
+             "xdrv_clk clk_src clk vdrv 0 palcap_buf",
+             "* the input latches load the clock as in the core",
+             *[f"xlatch{i} vss clk latch{i} vdd vss palcap_latch" for i in range(22)],
+             "vss vss 0 0",
+             "",
+             *model_code_sources(),
+             "",
+             "* forced read, as in calibration",
+             "vhigh high 0 {vdd}",
+             "xdrv_en high en vdrv 0 palcap_buf",
+             "xdrv_we vss we vdrv 0 palcap_buf",
+             "xdrv_cal high cal vdrv 0 palcap_buf",
+             "xdelay clk code0 code1 code2 code3 dly vdd vss palcap_delay",
+             "xctrl clk en we cal dly pre_n wlen sae wen_i vdd vss palcap_ctrl",
+             "",
+             "* precharge blocks on the 17 columns' wire load",
+             *[f"xpre{i} pbl{i} pblb{i} pre_n vdd palcap_precharge" for i in range(17)],
+             *[f"cpbl{i} pbl{i} 0 20f\ncpblb{i} pblb{i} 0 20f" for i in range(17)],
+             "* wordline enable into the decoder's 16 row gates, and write enable into 16 drivers",
+             "cwlen wlen 0 60f",
+             "cwen wen_i 0 40f",
+             "",
+             "* amplifiers on bitlines 50 mV under VDD, the split turned over in every cycle",
+             "* 10 kohm sources settle each bitline within 0.2 ns, before the earliest SAE.",
+             "vcm cm 0 {vdd-0.05}",
+             f"vsplit cm blsrc pulse({-half:g} {half:g} {FIRST_EDGE_NS + PERIOD_NS * 0.75:g}n 100p 100p {PERIOD_NS - 0.1:g}n {2 * PERIOD_NS:g}n)",
+             "esplit blbsrc cm cm blsrc 1",
+             *[f"rbl{i} blsrc bl{i} 10k\nrblb{i} blbsrc blb{i} 10k\ncbl{i} bl{i} 0 20f\ncblb{i} blb{i} 0 20f\nxsa{i} bl{i} blb{i} sae q{i} vdd vss palcap_sense\ncq{i} q{i} 0 20f" for i in range(16)],
+             "* the replica amplifier sees a split well past its skew",
+             f"vrbl rblsrc 0 {{vdd-0.05-{2 * half:g}}}",
+             "vrblb rblbsrc 0 {vdd-0.05}",
+             "rrbl rblsrc rbl 10k",
+             "rrblb rblbsrc rblb 10k",
+             "crbl rbl 0 20f",
+             "crblb rblb 0 20f",
+             "xsar rbl rblb sae ok vdd vss palcap_sense_replica",
+             "cok ok 0 10f",
+             "",
+             ".options klu",
+             "",
+             ".control",
+             "save v(vdd) v(clk) v(dly) v(sae) v(q0)",
+             f"tran 5p {FIRST_EDGE_NS + cycles * PERIOD_NS:g}n 0 100p",
+             "let vh = v(vdd)[0] / 2",
+             "",
+             "* time each cycle's edges",
+             "let cycle = 0",
+             f"while cycle lt {cycles}",
+             "  let index = cycle + 1",
+             "  meas tran clk_t when v(clk)=$&vh rise=$&index",
+             "  meas tran dly_t when v(dly)=$&vh rise=1 td=$&clk_t",
+             "  meas tran sae_t when v(sae)=$&vh rise=1 td=$&clk_t",
+             "  meas tran q0_t when v(q0)=$&vh cross=1 td=$&sae_t",
+             "  let clk_dly_ps = (dly_t - clk_t) * 1e12",
+             "  let dly_sae_ps = (sae_t - dly_t) * 1e12",
+             "  let sae_q_ps = (q0_t - sae_t) * 1e12",
+             "  echo clk_dly_ps_$&cycle = $&clk_dly_ps",
+             "  echo dly_sae_ps_$&cycle = $&dly_sae_ps",
+             "  * Q starts in either state, so the first cycle may not flip it",
+             "  if cycle gt 0",
+             "    echo sae_q_ps_$&cycle = $&sae_q_ps",
+             "  end",
+             "  let cycle = cycle + 1",
+             "end",
+             ".endc",
+             ".end"]
+    return "\n".join(lines).split("\n")
+
+
+def core_body_without_delay():
+    """The core's instances at the top level, with the delay line left out and DLY held low."""
+    body = []
+    for line in (ROOT / "cells" / "palcap_core.spice").read_text().splitlines():
+        if line.startswith((".subckt", ".ends", "xdelay")) or line.startswith("* palcap_core"):
+            continue
+        body.append(line)
+    return body
+
+
+def model_wordline_deck():
+    """Clock to the wordline at the replica column, and the replica's bitline and sense-node splits."""
+    levels = " ".join(str(level) for level in MODEL_LEVELS_MV)
+    lines = ["PALCAP model deck, wordline and replica column",
+             "* Written by scripts/gen_benches.py; edit the script, not this deck.",
+             "",
+             *supplies(ramp=False),
+             "vss vss 0 0", "",
+             "* clock, two cycles",
+             f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - 0.05:g}n 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS:g}n 2)",
+             "xdrv_clk clk_src clk vdrv 0 palcap_buf",
+             "",
+             "* forced read of word 0, as in calibration",
+             "vhigh high 0 {vdd}",
+             *[f"xdrv_{pin} vss {pin} vdrv 0 palcap_buf" for pin in ["we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(16)]],
+             "xdrv_en high en vdrv 0 palcap_buf",
+             "xdrv_cal high cal vdrv 0 palcap_buf",
+             "* SAE never fires, so the sense nodes follow the bitlines for the whole cycle",
+             "vdly dly 0 0",
+             "",
+             "* the core without its delay line",
+             ".include ../cells/palcap_array.spice",
+             ".include ../cells/palcap_replica.spice",
+             *core_body_without_delay(),
+             "* output loads",
+             *[f"cq{i} q{i} 0 20f" for i in range(16)],
+             "",
+             "* stored checkerboard",
+             "* Every cell starts from a set state, because a symmetric cell can sit at VDD/2 and draw crowbar current."]
+    for row in range(16):
+        for column in range(16):
+            bit = (CHECKER[row % 2] >> column) & 1
+            cell = f"xarray.xr{row}_xc{column}"
+            lines.append(f".ic v({cell}_q)={{{bit}*vdd}} v({cell}_qb)={{{1 - bit}*vdd}}")
+    lines += ["",
+              ".options klu",
+              "",
+              ".control",
+              "save v(vdd) v(clk) v(wl0) v(rbl) v(rblb) v(xsar.sl) v(xsar.sr)",
+              f"tran 5p {FIRST_EDGE_NS + 1.5 * PERIOD_NS:g}n 0 100p",
+              "let vh = v(vdd)[0] / 2",
+              "",
+              "* second cycle, after the first has settled the precharge",
+              "meas tran clk_t when v(clk)=$&vh rise=2",
+              "meas tran wl_t when v(wl0)=$&vh rise=1 td=$&clk_t",
+              "let wordline_ps = (wl_t - clk_t) * 1e12",
+              "echo wordline_ps = $&wordline_ps",
+              "",
+              "* time each split level on the replica's bitlines and on its sense nodes",
+              "let bitline_split = v(rblb) - v(rbl)",
+              "let sense_split = v(xsar.sr) - v(xsar.sl)",
+              f"foreach level {levels}",
+              "  let volts = $level / 1000",
+              "  meas tran bitline_t when bitline_split=$&volts rise=1 td=$&clk_t",
+              "  meas tran sense_t when sense_split=$&volts rise=1 td=$&clk_t",
+              "  let bitline_ps = (bitline_t - clk_t) * 1e12",
+              "  let sense_ps = (sense_t - clk_t) * 1e12",
+              "  echo bitline_ps_$level = $&bitline_ps",
+              "  echo sense_ps_$level = $&sense_ps",
+              "end",
+              ".endc",
+              ".end"]
+    return lines
+
+
+def model_cell_deck():
+    """Read current of the replica column, its bitline held at the middle of the timed split."""
+    held = sum(MODEL_LEVELS_MV[:5]) / 5 / 1000
+    return ["PALCAP model deck, replica column read current",
+            "* Written by scripts/gen_benches.py; edit the script, not this deck.",
+            "",
+            *supplies(ramp=False),
+            "vss vss 0 0", "",
+            "* wordline 0 on through a driver, the others off",
+            "vhigh high 0 {vdd}",
+            "xwl0 high wl0 vdrv 0 palcap_buf",
+            *[f"xwl{row} vss wl{row} vdrv 0 palcap_buf" for row in range(1, 16)],
+            "",
+            f"* bitline held {held * 1000:g} mV down, the middle of the split that the wordline deck times",
+            f"vrbl rbl 0 {{vdd-{held:g}}}",
+            "vrblb rblb 0 {vdd}",
+            ".include ../cells/palcap_replica.spice",
+            "xreplica rbl rblb " + " ".join(f"wl{row}" for row in range(16)) + " vdd vss palcap_replica",
+            "",
+            ".control",
+            "save i(vrbl)",
+            "tran 10p 2n",
+            "let n = length(i(vrbl)) - 1",
+            "let cell_current_ua = -i(vrbl)[n] * 1e6",
+            "echo cell_current_ua = $&cell_current_ua",
+            ".endc",
+            ".end"]
+
+
+def model_skew_deck():
+    """Skew of the replica amplifier, by bisection of a held split."""
+    return ["PALCAP model deck, replica amplifier skew",
+            "* Written by scripts/gen_benches.py; edit the script, not this deck.",
+            "",
+            *supplies(ramp=False),
+            "vss vss 0 0", "",
+            "* sense enable",
+            "vsae saein 0 pwl(0 0 0.5n 0 0.6n {vdd} 2.5n {vdd} 2.6n 0)",
+            "xsaebuf saein sae vdd vss palcap_buf",
+            "",
+            "* replica bitlines, BL lowered by a positive split and BLB by a negative one",
+            "* 10 kohm holds each bitline at its source against the pass devices' leakage.",
+            "vrtop rtop 0 {vdd}",
+            "vrsplit rtop rblsrc dc 0",
+            "vrsplitb rtop rblbsrc dc 0",
+            "rrbl rblsrc rbl 10k",
+            "rrblb rblbsrc rblb 10k",
+            "crbl rbl 0 20f",
+            "crblb rblb 0 20f",
+            "xreplica rbl rblb sae ok vdd vss palcap_sense_replica",
+            "cok ok 0 10f",
+            "",
+            ".control",
+            "save v(ok) v(vdd)",
+            "",
+            "* bisect over both signs, so a skew the wrong way shows as negative",
+            "let lo = -0.3",
+            "let hi = 0.3",
+            "repeat 13",
+            "  let mid = (lo + hi) / 2",
+            "  let down = mid * (mid gt 0)",
+            "  let downb = -mid * (mid lt 0)",
+            "  alter vrsplit dc = $&down",
+            "  alter vrsplitb dc = $&downb",
+            "  tran 20p 3n",
+            "  let n = length(v(ok)) - 1",
+            "  let okhigh = v(ok)[n] gt 0.5*v(vdd)[n]",
+            "  set okhigh = \"$&okhigh\"",
+            "  setplot const",
+            "  if $okhigh",
+            "    let hi = mid",
+            "  else",
+            "    let lo = mid",
+            "  end",
+            "  destroy all",
+            "end",
+            "",
+            "* the bracket must have closed inside the search",
+            "let skew_mv = 1000 * (lo + hi) / 2",
+            "if hi - lo lt 0.001",
+            "  echo skew_mv = $&skew_mv",
+            "end",
+            ".endc",
+            ".end"]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true", help="fail if a committed deck differs from what this script writes")
@@ -487,7 +761,11 @@ def main():
                ("palcap_macro_stim.sv", lambda: stimulus("macro", *macro_schedule(), 19)),
                ("palcap_split_stim.sv", lambda: stimulus("split", *split_schedule(), 9)),
                ("demo.sp", lambda: macro_deck("demo", demo_schedule, "PALCAP demonstration run", power=False)),
-               ("palcap_demo_stim.sv", lambda: stimulus("demo", *demo_schedule(), 19, progress=True))]
+               ("palcap_demo_stim.sv", lambda: stimulus("demo", *demo_schedule(), 19, progress=True)),
+               ("model_reference.sp", lambda: macro_deck("model_reference", reference_schedule, "PALCAP model reference, whole macro", power=False, wave=True)),
+               ("palcap_model_reference_stim.sv", lambda: stimulus("model_reference", *reference_schedule(), 19, progress=True)),
+               ("model_sae.sp", model_sae_deck), ("model_wordline.sp", model_wordline_deck),
+               ("model_cell.sp", model_cell_deck), ("model_skew.sp", model_skew_deck)]
     for name, deck in outputs:
         text = "\n".join(deck()).replace("{1*vdd}", "{vdd}").replace("{0*vdd}", "0") + "\n"
         path = ROOT / "benches" / name

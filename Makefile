@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 # Each whole-macro ngspice run holds about 2.6 GB, so the job count is set by free memory as well as cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3200000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 
-.PHONY: all rtl decks cells layout demo test checks own-tests signoff pending capcompare crossings clean
+.PHONY: all rtl decks cells layout demo test checks own-tests signoff pending capcompare crossings flow clean
 
 all: rtl decks cells layout
 
@@ -58,6 +58,10 @@ capcompare: rtl
 # run the short block benches once at each crossing corner, outside CI
 crossings: rtl cells
 	scripts/crossings.sh
+
+# place and route the calibration logic and test its netlist
+flow:
+	scripts/flow.sh build/flow
 
 clean:
 	rm -rf build

@@ -61,3 +61,52 @@ crossings: rtl cells
 
 clean:
 	rm -rf build
+
+# Datasheet plots, outside CI
+# matplotlib lives in its own environment under build, so CI never needs it.
+PLOTS := build/plots
+PLOT_PYTHON := build/venv/bin/python
+PLOT_CORNERS := tt ss ff sf fs
+READ_TITLE ?= Read cycle
+LOCK_TITLE ?= Lock code after calibration
+
+.PHONY: plots plots-read plots-lock
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install matplotlib numpy
+
+# run the plot benches, then plot them into doc
+# A run that misses a row still prints its figures, so only the plot step judges a run.
+plots: layout $(PLOT_PYTHON)
+	rm -rf $(PLOTS)
+	mkdir -p $(PLOTS)
+	@echo "plots: butterfly at tt, 1.8 V and 27 C, and at 1.45 V, -40 and 85 C"
+	signoff sim tests/plots.toml plot_butterfly --corner tt --out $(PLOTS)/butterfly_tt
+	signoff sim tests/plots.toml plot_butterfly --corner tt --at vdd=1.45 --at temp=-40,85 --out $(PLOTS)/butterfly_1v45
+	@echo "plots: qcrit_ratio and qcrit at $(PLOT_CORNERS), two at a time"
+	for corner in $(PLOT_CORNERS); do echo "ratio qcrit_ratio $$corner"; echo "qcrit qcrit $$corner"; done | \
+	  xargs -n 3 -P 2 sh -c 'signoff sim signoff/palcap.toml "$$1" --corner "$$2" --out $(PLOTS)/$$0_$$2 > $(PLOTS)/$$0_$$2.log 2>&1; \
+	    echo "plots: $$1 at $$2 ended with status $$?"; grep -v "^Not a sign-off" $(PLOTS)/$$0_$$2.log; true'
+	$(PLOT_PYTHON) scripts/plots.py butterfly $(PLOTS)/butterfly_tt $(PLOTS)/butterfly_1v45 --out doc/palcap_butterfly.png
+	$(PLOT_PYTHON) scripts/plots.py qcrit --ratio $(foreach corner,$(PLOT_CORNERS),$(PLOTS)/ratio_$(corner)) \
+	  --qcrit $(foreach corner,$(PLOT_CORNERS),$(PLOTS)/qcrit_$(corner)) --out doc/palcap_qcrit.png
+	klayout -zz -r scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/gds/palcap_array.gds -rd png=doc/palcap_array_layout.png \
+	  -rd text=false -rd size=450x600
+	@echo "plots: stand-in read cycle and made-up lock codes, into $(PLOTS) only"
+	signoff sim tests/plots.toml plot_read_sample --corner tt --out $(PLOTS)/read_sample
+	$(PLOT_PYTHON) scripts/plots.py read $(PLOTS)/read_sample/spec/plot_read_sample/tt/read_cycle.txt \
+	  --title "Stand-in read cycle, not a circuit result" --out $(PLOTS)/read_sample.png
+	$(PLOT_PYTHON) scripts/plots.py lock tests/cases/plot_lock --title "Lock code, made-up test input" \
+	  --out $(PLOTS)/lock_case.png
+
+# plot a read cycle from a wrdata file, READ_WAVE=FILE
+plots-read: $(PLOT_PYTHON)
+	@test -n "$(READ_WAVE)" || { echo "plots-read: set READ_WAVE to a wrdata file of one read cycle" >&2; exit 1; }
+	$(PLOT_PYTHON) scripts/plots.py read "$(READ_WAVE)" --title "$(READ_TITLE)" --out doc/palcap_read.png
+
+# plot the lock codes of a signoff output folder, LOCK_RUN=DIR
+plots-lock: $(PLOT_PYTHON)
+	@test -n "$(LOCK_RUN)" || { echo "plots-lock: set LOCK_RUN to a signoff output folder" >&2; exit 1; }
+	$(PLOT_PYTHON) scripts/plots.py lock "$(LOCK_RUN)" --title "$(LOCK_TITLE)" --out doc/palcap_lock.png

@@ -1,0 +1,140 @@
+# PALCAP datasheet (draft)
+
+PALCAP is a 16-word by 16-bit static RAM macro on SKY130 for radiation-tolerant storage. Each bitcell is a 6T cell with two cap_mim_m3_1 capacitors drawn over it and connected across its storage nodes Q and QB, which raises the charge that a particle strike must deposit to flip it. The decoder, precharge, write drivers, sense amplifiers and latches are plain CMOS. Because the capacitors slow the bitlines, a state machine calibrates the sense-enable delay after every reset, and the macro reads with the delay code that it has locked. The macro runs at 50 MHz from 1.45 to 1.95 V and from -40 to 85 C.
+
+This draft gives the figures that have been simulated so far. Rows that wait for the behavioural model, the logic testbench or the routed calibration logic are marked "not yet run".
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | input | 50 MHz clock, whose high phase is the access and low phase the precharge |
+| RST_N | input | asynchronous reset, active low, whose release starts a calibration |
+| EN | input | access enable, sampled at the rising edge of CLK |
+| WE | input | 1 writes D to word A and 0 reads word A, sampled at the rising edge |
+| A[3:0] | input | word address, sampled at the rising edge |
+| D[15:0] | input | write data, sampled at the rising edge |
+| Q[15:0] | output | read data, held until the next read |
+| READY | output | high once calibration has locked a code |
+| FAIL | output | high with READY when no code below 15 resolved the replica column, in which case code 15 is locked |
+| CODE[3:0] | output | locked sense-enable delay code, 0 to 15 |
+| VDD | supply | 1.45 to 1.95 V |
+| VSS | supply | ground |
+
+## Operation
+
+### Read and write
+
+You present A, D, WE and EN while CLK is low, and the macro samples them at the rising edge, where the input latches close and precharge turns off. The addressed wordline then rises for the high phase. A write pulls BL or BLB of every column to VSS. A read fires all 17 sense amplifiers (16 data columns and the replica column) when the delay line's output arrives, and each output latch drives Q until the next read, so a write or an idle cycle leaves Q unchanged. At the falling edge the wordline and the sense enable fall, and precharge returns once the wordline is off.
+
+| Parameter | Value | Conditions | Source |
+|---|---|---|---|
+| Clock frequency | 50 MHz | every corner | specification |
+| Read access, CLK rising to slowest Q at VDD/2 | 1.064 to 2.705 ns, at most 8 ns | five corners, after calibration | macro bench (Specification table) |
+| Input setup to CLK rising | not yet characterised | | see note |
+| Input hold after CLK rising | not yet characterised | | see note |
+| Q valid | from the read access time until the next read's access | | macro bench |
+
+Note that the setup and hold times of A, D, WE and EN have not been measured. The macro, split and demonstration testbenches change the inputs 1.7 ns after the falling edge of CLK and holds them through the following high phase, so the macro has been simulated with about 8 ns of setup and 10 ns of hold only. You should keep to those margins until a characterisation run exists.
+
+### Calibration
+
+While READY is low the state machine holds CAL high, which forces a read of the word on A in every cycle. The testbenches hold A at 0 and every other input low from reset release until READY rises, and you should do the same. At each falling edge the state machine samples the replica amplifier and steps the delay code. The first passing code is raised by one step and locked, and READY rises. Calibration takes the lock code plus two falling edges after reset release, which was 8 to 12 cycles at the five corners. If code 15 is the first to pass or no code passes, code 15 is locked and FAIL rises with READY. A new reset starts a new calibration.
+
+| Corner | Process | VDD | Temperature | Lock code | Calibration cycles |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | 9 | 11 |
+| ss | ss | 1.45 V | -40 C | 6 | 8 |
+| ff | ff | 1.95 V | 85 C | 10 | 12 |
+| sf | sf | 1.45 V | -40 C | 7 | 9 |
+| fs | fs | 1.45 V | 85 C | 8 | 10 |
+
+The lock codes and cycles were printed by the macro bench in `.ci/run` at commit 81836ed, with the extracted array and cells and the schematic periphery. The ss and sf corners take high resistance and capacitance, the ff and fs corners low.
+
+### Stability and start-up
+
+The macro contains no linear feedback amplifier, bias generator or other self-biased block, so it has no stability or start-up figure. Its sense amplifiers are clocked latches, whose offset and skew are given below, and its only start-up behaviour is the calibration above.
+
+## Capacitor connection
+
+The two capacitors of a cell are connected across Q and QB and not from each node to a rail. A strike must then move a node by about VDD against the capacitor, because the other node moves the opposite way, while against a capacitor to a rail it need only move the node by about VDD/2. The drawn plates are the same in both connections, so the two were compared on equal capacitance at tt.
+
+| Connection | Critical charge, 1.45 V, 85 C | Ratio over the plain cell, 1.8 V, 27 C |
+|---|---|---|
+| Across Q and QB (palcap_cell) | 44.04 fC | 3.31 |
+| Each node to VSS (`tests/cases/palcap_cell_rail.spice`) | 22.76 fC | 1.75 |
+
+Both rows are from `signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner tt --schematic` at commit a7c5caf, on the schematic cells without wire estimates, once in the worktree and once in a copy whose palcap_cell is the rail variant. The schematic was used because the configuration otherwise simulates the extraction of the drawn cell, which is the same in both copies. The drawn cell across Q and QB gives 50.08 fC and a ratio of 2.78 at tt (Specification).
+
+## Specification
+
+Every figure is at the corner's process and its resistor and MIM corner. Rows without their own conditions run at each corner's supply and temperature, as listed under Calibration. The figures are listed in the order tt, ss, ff, sf, fs. Three runs made them:
+
+- CI: `.ci/run` (`make test`) on a clean clone of commit 81836ed, which ended in SIGNOFF OPEN for `signoff/palcap.toml` and SIGNOFF PASS for `signoff/palcap_array.toml`.
+- Plots: `make plots` at commit a7c5caf, which runs `signoff sim signoff/palcap.toml qcrit --corner C` and `signoff sim signoff/palcap.toml qcrit_ratio --corner C` at each corner.
+- Blocks: `signoff sim signoff/palcap.toml BENCH --corner C -j 2` for snm, offset and delay at commit a7c5caf, whose cells and benches are those of commit 81836ed.
+
+"Extracted" means Magic's extraction of the drawn array and cells (capacitance only) with the schematic periphery, "schematic" the schematic cells.
+
+| Row | Figure | Limit | Value | Conditions | Source | Calibration | Run |
+|---|---|---|---|---|---|---|---|
+| function_tt | wrong bits, checkerboard and inverse over all 16 words | 0 | 0 | tt | extracted | after | CI |
+| function | wrong bits, as above | 0 | 0, 0, 0, 0, 0 | each corner | extracted | after | CI |
+| read_access | CLK to slowest Q | at most 8 ns | 1.329, 2.705, 1.064, 2.313, 2.085 ns | each corner, 32 of 32 reads timed | extracted | after | CI |
+| power | supply power, alternating reads and writes at 50 MHz, calibration logic excluded | at most 400 uW at tt | 356.2 uW at tt, and 222.0, 444.6, 212.9 and 233.7 uW at the other corners, which the row does not cover | each corner | extracted | after | CI |
+| bitline_split | smallest bitline split at sense enable, worst column | at least 100 mV | -40 C: 453.9, 440.8, 484.4, 548.4, 362.2 mV; 85 C: 357.0, 380.6, 407.1, 464.1, 311.6 mV | 1.45 V | extracted | after | CI |
+| qcrit | hold critical charge, worst node, state and polarity | at least 12 fC | 50.08, 54.73, 45.73, 53.79, 46.81 fC | 1.45 V, 85 C | extracted | none, cell alone | Plots |
+| qcrit_stretch (stretch) | as qcrit | at least 16 fC | as qcrit, met | 1.45 V, 85 C | extracted | none, cell alone | Plots |
+| qcrit_ratio | critical charge over that of palcap_cell_plain | at least 2 | 2.78, 3.15, 2.43, 3.17, 2.45 | 1.8 V, 27 C | extracted | none, cell alone | Plots |
+| read_snm_mean | read SNM, mean of 100 mismatch samples | at least 30 mV | -40 C: 309.2, 321.9, 296.6, 261.1, 350.7 mV; 85 C: 308.3, 324.7, 291.7, 260.8, 350.3 mV | 1.45 V | extracted cell (DC, so the drawn devices alone) | none, cell alone | Blocks |
+| read_snm_sigma | read SNM, sigma of 100 mismatch samples | at most 173.75 mV | -40 C: 7.55, 7.49, 7.58, 7.55, 7.62 mV; 85 C: 7.44, 7.40, 7.45, 7.50, 7.41 mV | 1.45 V | extracted cell | none, cell alone | Blocks |
+| read_snm_4sigma (goal) | mean minus 4 sigma | at least 30 mV | -40 C: 279.0, 291.9, 266.3, 230.9, 320.2 mV; 85 C: 278.6, 295.1, 262.0, 230.8, 320.7 mV | 1.45 V | extracted cell | none, cell alone | Blocks |
+| model_access | model read access against the transistors | at most 15% | not yet run | tt | model | | |
+| logic_bench | failures of the self-checking logic testbench | 0 | not yet run | | model and RTL | | |
+| logic_setup | worst setup slack of the routed calibration logic at 50 MHz | at least 0 ns | not yet run | | flow | | |
+| logic_hold | worst hold slack of the routed calibration logic | at least 0 ns | not yet run | | flow | | |
+| logic_route | router rule and antenna violations | 0 | not yet run | | flow | | |
+| hold_leakage (stretch) | supply current with the clock stopped | at most 1 uA at ff | 8.71 uA, missed | ff | extracted | none, code held at 0 | CI |
+
+The read SNM is smallest at sf. The critical charge and its ratio are lowest at ff and fs, the two corners with low MIM capacitance. The hold leakage misses its stretch limit because the idle periphery still uses minimum channels.
+
+### Project rows
+
+The project adds four rows for the blocks that calibration relies on. The offset bench takes its temperature from the corner and its supply from the row.
+
+| Row | Figure | Limit | Value | Conditions | Source | Calibration | Run |
+|---|---|---|---|---|---|---|---|
+| sense_offset_sigma | input offset sigma of palcap_sense, 30 samples | at most 15 mV | 8.51, 8.24, 8.73, 8.07, 8.87 mV | 1.45 V, corner temperature | schematic | none, block alone | Blocks |
+| replica_skew | smallest skew of palcap_sense_replica toward the wrong answer, 30 samples | at least 120 mV | 143.4, 131.0, 170.5, 134.8, 157.4 mV | 1.45 V, corner temperature | schematic | none, block alone | Blocks |
+| delay_step | mean step of the sense-enable delay line | 35 to 50 ps at tt | 42.04 ps (400 ps at code 0, 1031 ps at code 15) | tt | schematic | none, block alone | Blocks |
+| cosim_cycles | falling edges from reset release to READY for a first pass at code 5 | exactly 8 | 8 | tt | RTL in Icarus through d_cosim | the calibration itself | CI |
+
+### Critical charge
+
+![Critical charge at each corner against the plain cell](palcap_qcrit.png)
+
+The bars were plotted by `scripts/plots.py qcrit` from the qcrit_ratio and qcrit runs of `make plots` at commit a7c5caf.
+
+### Read butterfly
+
+![Read butterfly of the bitcell](palcap_butterfly.png)
+
+The curves were plotted by `scripts/plots.py butterfly` from `signoff sim tests/plots.toml plot_butterfly --corner tt`, once at the corner's 1.8 V and 27 C and once with `--at vdd=1.45 --at temp=-40,85`, in `make plots` at commit a7c5caf on the extracted cell without mismatch. The square in each lobe is the largest that fits between the two curves, and the smaller one is the read SNM. Its figures (373, 315 and 315 mV) agree with the snm bench without mismatch (372.9, 315.5 and 314.8 mV).
+
+### Read waveform and lock code
+
+The read cycle from CLK to Q and the lock code of the model against the transistors will be plotted from the model bench's whole-macro reference run, which has not been run yet.
+
+## Layout
+
+The bitcell measures 4.01 by 5.5 um (22.06 um2) and holds the six devices under two plates of 2.26 by 1.27 um. The array measures 65.56 by 88 um (5,769.3 um2) with its rail straps. Odd rows are mirrored so that neighbouring rows share a rail and the n-well.
+
+![palcap_cell layout](palcap_cell_layout.png)
+
+The cell was plotted with `klayout -zz -r scripts/plot_layout.py` from the layout that commit aa0c80f draws, and `make plots` at commit a7c5caf wrote the same image.
+
+![palcap_array layout](palcap_array_layout.png)
+
+The array was plotted with `klayout -zz -r scripts/plot_layout.py -rd gds=build/gds/palcap_array.gds -rd text=false -rd size=450x600` in `make plots` at commit a7c5caf, with the wells, implants and labels hidden.
+
+DRC with the KLayout deck and Magic's full rules found no violation in the cell, the plain cell or the array, and LVS matched all three (`signoff run signoff/palcap_array.toml` at commit b86c322, SIGNOFF PASS).

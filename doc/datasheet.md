@@ -64,7 +64,7 @@ The two capacitors of a cell are connected across Q and QB and not from each nod
 | Across Q and QB (palcap_cell) | 44.04 fC | 3.31 |
 | Each node to VSS (`tests/cases/palcap_cell_rail.spice`) | 22.76 fC | 1.75 |
 
-Both rows are from `signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner tt --schematic` at commit a7c5caf, on the schematic cells without wire estimates, once in the worktree and once in a copy whose palcap_cell is the rail variant. The schematic was used because the configuration otherwise simulates the extraction of the drawn cell, which is the same in both copies. The drawn cell across Q and QB gives 50.08 fC and a ratio of 2.78 at tt (Specification).
+Both rows are from `signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner tt --schematic` at commit a7c5caf, once on the schematic cells and once on a copy whose palcap_cell is the rail variant. The rail variant still carries the wire estimates that the product schematic has since dropped, of which only 0.1 fF from each bitline to its node bears on the critical charge. The schematic was used because the configuration otherwise simulates the extraction of the drawn cell, which is the same in both copies. The drawn cell across Q and QB gives 50.08 fC and a ratio of 2.78 at tt (Specification).
 
 ## Specification
 

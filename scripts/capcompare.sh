@@ -7,8 +7,10 @@ rm -rf "$out"
 mkdir -p "$out"
 
 # Run the product cell, plates across q and qb
+# Both runs take the schematics, because the configuration otherwise simulates the
+# drawn cell's extraction, whose straps are crossed in either copy.
 echo "capcompare: plates across q and qb"
-(cd "$root" && signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner tt --out "$out/across") | tee "$out/across.log"
+(cd "$root" && signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner tt --schematic --out "$out/across") | tee "$out/across.log"
 
 # Run a copy whose plates go to VSS
 echo "capcompare: plates to VSS"
@@ -17,7 +19,7 @@ mkdir -p "$copy"
 (cd "$root" && tar --exclude=./build --exclude=./.git -cf - .) | (cd "$copy" && tar -xf -)
 cp "$root/tests/cases/palcap_cell_rail.spice" "$copy/cells/palcap_cell.spice"
 # The rail copy is expected to miss qcrit_ratio, so only its printed figures are required.
-(cd "$copy" && signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner tt --out "$out/rail_runs") | tee "$out/rail.log" || true
+(cd "$copy" && signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner tt --schematic --out "$out/rail_runs") | tee "$out/rail.log" || true
 
 # Report both, and fail if either run printed no figure
 for log in "$out/across.log" "$out/rail.log"; do

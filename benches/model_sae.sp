@@ -6,7 +6,7 @@ vvdd vdd 0 {vdd}
 vvdrv vdrv 0 {vdd}
 
 * clock, one cycle for each code
-vclk clk_src 0 pulse(0 {vdd} 29.95n 100p 100p 9.9n 20n 16)
+vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n 16)
 xdrv_clk clk_src clk vdrv 0 palcap_buf
 * the input latches load the clock as in the core
 xlatch0 vss clk latch0 vdd vss palcap_latch
@@ -33,14 +33,14 @@ xlatch20 vss clk latch20 vdd vss palcap_latch
 xlatch21 vss clk latch21 vdd vss palcap_latch
 vss vss 0 0
 
-* code steps by one each cycle, 5 ns after the falling edge
-vc0 c0s 0 pulse(0 {vdd} 45n 100p 100p 19.9n 40n)
+* code steps by one each cycle, in the middle of the low phase
+vc0 c0s 0 pulse(0 {vdd} 12.5n 100p 100p 9.9n 20n)
 xc0buf c0s code0 vdrv 0 palcap_buf
-vc1 c1s 0 pulse(0 {vdd} 65n 100p 100p 39.9n 80n)
+vc1 c1s 0 pulse(0 {vdd} 22.5n 100p 100p 19.9n 40n)
 xc1buf c1s code1 vdrv 0 palcap_buf
-vc2 c2s 0 pulse(0 {vdd} 105n 100p 100p 79.9n 160n)
+vc2 c2s 0 pulse(0 {vdd} 42.5n 100p 100p 39.9n 80n)
 xc2buf c2s code2 vdrv 0 palcap_buf
-vc3 c3s 0 pulse(0 {vdd} 185n 100p 100p 159.9n 320n)
+vc3 c3s 0 pulse(0 {vdd} 82.5n 100p 100p 79.9n 160n)
 xc3buf c3s code3 vdrv 0 palcap_buf
 
 * forced read, as in calibration
@@ -109,8 +109,9 @@ cwen wen_i 0 40f
 
 * amplifiers on bitlines 50 mV under VDD, the split turned over in every cycle
 * 10 kohm sources settle each bitline within 0.2 ns, before the earliest SAE.
+* The step ceiling of 20 ps keeps each delay within a few ps; 100 ps moved them by up to 30 ps.
 vcm cm 0 {vdd-0.05}
-vsplit cm blsrc pulse(-0.1 0.1 45n 100p 100p 19.9n 40n)
+vsplit cm blsrc pulse(-0.1 0.1 12.5n 100p 100p 9.9n 20n)
 esplit blbsrc cm cm blsrc 1
 rbl0 blsrc bl0 10k
 rblb0 blbsrc blb0 10k
@@ -222,7 +223,7 @@ cok ok 0 10f
 
 .control
 save v(vdd) v(clk) v(dly) v(sae) v(q0)
-tran 5p 350n 0 100p
+tran 5p 165n 0 20p
 let vh = v(vdd)[0] / 2
 
 * time each cycle's edges

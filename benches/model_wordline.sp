@@ -6,8 +6,8 @@ vvdd vdd 0 {vdd}
 vvdrv vdrv 0 {vdd}
 vss vss 0 0
 
-* clock, two cycles
-vclk clk_src 0 pulse(0 {vdd} 29.95n 100p 100p 9.9n 20n 2)
+* one clock edge, once the operating point has set the precharge
+vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 9.9n 20n 1)
 xdrv_clk clk_src clk vdrv 0 palcap_buf
 
 * forced read of word 0, as in calibration
@@ -412,11 +412,11 @@ cq15 q15 0 20f
 
 .control
 save v(vdd) v(clk) v(wl0) v(rbl) v(rblb) v(xsar.sl) v(xsar.sr)
-tran 5p 60n 0 100p
+* The step ceiling of 20 ps puts several points on the split's ramp; 100 ps moved the slope by 7%.
+tran 5p 8n 0 20p
 let vh = v(vdd)[0] / 2
 
-* second cycle, after the first has settled the precharge
-meas tran clk_t when v(clk)=$&vh rise=2
+meas tran clk_t when v(clk)=$&vh rise=1
 meas tran wl_t when v(wl0)=$&vh rise=1 td=$&clk_t
 let wordline_ps = (wl_t - clk_t) * 1e12
 echo wordline_ps = $&wordline_ps

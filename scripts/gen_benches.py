@@ -502,12 +502,12 @@ MODEL_LEVELS_MV = [50, 100, 150, 200, 250, 300, 350, 400]
 MODEL_SPLIT_MV = 200
 
 
-def model_code_sources():
+def model_code_sources(period, first):
     """Delay code stepped by one in every cycle, changing while the clock is low."""
-    lines = ["* code steps by one each cycle, 5 ns after the falling edge"]
+    lines = ["* code steps by one each cycle, in the middle of the low phase"]
     for bit in range(4):
-        width = PERIOD_NS * 2 ** bit
-        lines.append(f"vc{bit} c{bit}s 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - PERIOD_NS / 4 + width:g}n 100p 100p {width - 0.1:g}n {2 * width:g}n)")
+        width = period * 2 ** bit
+        lines.append(f"vc{bit} c{bit}s 0 pulse(0 {{vdd}} {first - period / 4 + width:g}n 100p 100p {width - 0.1:g}n {2 * width:g}n)")
         lines.append(f"xc{bit}buf c{bit}s code{bit} vdrv 0 palcap_buf")
     return lines
 
@@ -515,19 +515,23 @@ def model_code_sources():
 def model_sae_deck():
     """Clock to DLY at every code, DLY to SAE into 17 amplifiers, and SAE to Q at 20 fF."""
     cycles = 16
+    # Every edge of the path settles within 2 ns, so a 10 ns cycle halves the run,
+    # and the operating point settles the circuit, so the first edge comes early.
+    period = PERIOD_NS / 2
+    first = 5.0
     half = MODEL_SPLIT_MV / 2000
     lines = ["PALCAP model deck, clock to sense enable and output",
              "* Written by scripts/gen_benches.py; edit the script, not this deck.",
              "",
              *supplies(ramp=False), "",
              "* clock, one cycle for each code",
-             f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - 0.05:g}n 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS:g}n {cycles})",
+             f"vclk clk_src 0 pulse(0 {{vdd}} {first - 0.05:g}n 100p 100p {period / 2 - 0.1:g}n {period:g}n {cycles})",
              "xdrv_clk clk_src clk vdrv 0 palcap_buf",
              "* the input latches load the clock as in the core",
              *[f"xlatch{i} vss clk latch{i} vdd vss palcap_latch" for i in range(22)],
              "vss vss 0 0",
              "",
-             *model_code_sources(),
+             *model_code_sources(period, first),
              "",
              "* forced read, as in calibration",
              "vhigh high 0 {vdd}",
@@ -546,8 +550,9 @@ def model_sae_deck():
              "",
              "* amplifiers on bitlines 50 mV under VDD, the split turned over in every cycle",
              "* 10 kohm sources settle each bitline within 0.2 ns, before the earliest SAE.",
+             "* The step ceiling of 20 ps keeps each delay within a few ps; 100 ps moved them by up to 30 ps.",
              "vcm cm 0 {vdd-0.05}",
-             f"vsplit cm blsrc pulse({-half:g} {half:g} {FIRST_EDGE_NS + PERIOD_NS * 0.75:g}n 100p 100p {PERIOD_NS - 0.1:g}n {2 * PERIOD_NS:g}n)",
+             f"vsplit cm blsrc pulse({-half:g} {half:g} {first + period * 0.75:g}n 100p 100p {period - 0.1:g}n {2 * period:g}n)",
              "esplit blbsrc cm cm blsrc 1",
              *[f"rbl{i} blsrc bl{i} 10k\nrblb{i} blbsrc blb{i} 10k\ncbl{i} bl{i} 0 20f\ncblb{i} blb{i} 0 20f\nxsa{i} bl{i} blb{i} sae q{i} vdd vss palcap_sense\ncq{i} q{i} 0 20f" for i in range(16)],
              "* the replica amplifier sees a split well past its skew",
@@ -564,7 +569,7 @@ def model_sae_deck():
              "",
              ".control",
              "save v(vdd) v(clk) v(dly) v(sae) v(q0)",
-             f"tran 5p {FIRST_EDGE_NS + cycles * PERIOD_NS:g}n 0 100p",
+             f"tran 5p {first + cycles * period:g}n 0 20p",
              "let vh = v(vdd)[0] / 2",
              "",
              "* time each cycle's edges",
@@ -604,13 +609,14 @@ def core_body_without_delay():
 def model_wordline_deck():
     """Clock to the wordline at the replica column, and the replica's bitline and sense-node splits."""
     levels = " ".join(str(level) for level in MODEL_LEVELS_MV)
+    first = 5.0
     lines = ["PALCAP model deck, wordline and replica column",
              "* Written by scripts/gen_benches.py; edit the script, not this deck.",
              "",
              *supplies(ramp=False),
              "vss vss 0 0", "",
-             "* clock, two cycles",
-             f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - 0.05:g}n 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS:g}n 2)",
+             "* one clock edge, once the operating point has set the precharge",
+             f"vclk clk_src 0 pulse(0 {{vdd}} {first - 0.05:g}n 100p 100p {PERIOD_NS / 2 - 0.1:g}n {PERIOD_NS:g}n 1)",
              "xdrv_clk clk_src clk vdrv 0 palcap_buf",
              "",
              "* forced read of word 0, as in calibration",
@@ -640,11 +646,11 @@ def model_wordline_deck():
               "",
               ".control",
               "save v(vdd) v(clk) v(wl0) v(rbl) v(rblb) v(xsar.sl) v(xsar.sr)",
-              f"tran 5p {FIRST_EDGE_NS + 1.5 * PERIOD_NS:g}n 0 100p",
+              "* The step ceiling of 20 ps puts several points on the split's ramp; 100 ps moved the slope by 7%.",
+              f"tran 5p {first + 3:g}n 0 20p",
               "let vh = v(vdd)[0] / 2",
               "",
-              "* second cycle, after the first has settled the precharge",
-              "meas tran clk_t when v(clk)=$&vh rise=2",
+              "meas tran clk_t when v(clk)=$&vh rise=1",
               "meas tran wl_t when v(wl0)=$&vh rise=1 td=$&clk_t",
               "let wordline_ps = (wl_t - clk_t) * 1e12",
               "echo wordline_ps = $&wordline_ps",

@@ -2,6 +2,7 @@
 """Model bench: block decks, the model in Icarus, and at tt a whole-macro reference."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -61,7 +62,8 @@ def run_deck(name, env):
     text = log.read_text()
     if status != 0:
         fail(f"ngspice exited with {status} on {name}, see {log}")
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    # ngspice reports a failure as "Error: ..." and goes on; the decks' own "errors = N" is a figure
+    errors = [line for line in text.splitlines() if re.match(r"(?i)\s*error\b", line)]
     if errors:
         fail(f"{name}: {errors[0]} (see {log})")
     try:

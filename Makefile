@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 # Each whole-macro ngspice run holds about 2.6 GB, so the job count is set by free memory as well as cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3200000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 
-.PHONY: all rtl decks cells layout demo test checks own-tests signoff pending capcompare crossings clean
+.PHONY: all rtl decks cells layout demo test checks own-tests logic signoff pending capcompare crossings clean
 
 all: rtl decks cells layout
 
@@ -33,6 +33,10 @@ demo: rtl decks cells layout
 own-tests: rtl decks cells
 	tests/run_cal_tb.sh
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# run the logic benches, failing unless every case passed
+logic: rtl
+	scripts/logic_bench.sh | tee /dev/stderr | grep -qx 'failures = 0'
 
 # run every configuration, then fail if any of them failed
 signoff: rtl decks cells layout

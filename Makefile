@@ -32,6 +32,7 @@ demo: rtl decks cells layout
 
 own-tests: rtl decks cells
 	tests/run_cal_tb.sh
+	tests/run_reset_tb.sh rtl
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # run the logic benches, failing unless every case passed
@@ -62,6 +63,10 @@ capcompare: rtl
 # run the short block benches once at each crossing corner, outside CI
 crossings: rtl cells
 	scripts/crossings.sh
+
+# run the model over supply and temperature at each process corner, outside CI
+sweep: rtl decks cells layout
+	scripts/sweep.sh build/sweep
 
 # place and route the calibration logic and test its netlist
 flow:

@@ -28,6 +28,7 @@ module palcap_model_run;
   int  cal_cycles = 0;
   real access = 0.0;
   real edge_time = 0.0;
+  real first_upset;
 
   palcap_model dut (
     .CLK(clk), .RST_N(rst_n), .EN(en), .WE(we), .A(a), .D(d), .Q(q),
@@ -103,6 +104,21 @@ module palcap_model_run;
     check_word(4'd1, ODD ^ 16'h0008, "after a strike above the critical charge");
     upset_errors += q !== (ODD ^ 16'h0008);
 
+    // Sweep the strike charge on a 5 fC grid
+    first_upset = 0.0;
+    for (int charge = 5; charge <= 200; charge += 5) begin
+      access_word(1'b1, 4'd2, EVEN);
+      strike_word = 4'd2;
+      strike_bit = 4'd5;
+      strike_fc = charge;
+      #1 strike = 1'b1;
+      #1 strike = 1'b0;
+      access_word(1'b0, 4'd2, 16'd0);
+      if (q === (EVEN ^ 16'h0020) && first_upset == 0.0) first_upset = charge;
+      if (q === EVEN) $display("palcap_model_run: strike of %0d fC leaves the bit", charge);
+      else $display("palcap_model_run: strike of %0d fC flips the bit", charge);
+    end
+
     $display("model_code = %0d", code);
     $display("model_fail = %0d", fail);
     $display("model_cal_cycles = %0d", cal_cycles);
@@ -110,6 +126,7 @@ module palcap_model_run;
     $display("model_errors = %0d", errors);
     $display("qcrit_fc = %0.3f", dut.qcrit_fc);
     $display("upset_errors = %0d", upset_errors);
+    $display("first_upset_fc = %0.1f", first_upset);
     $finish;
   end
 

@@ -88,7 +88,7 @@ def run_model(params, env):
     if played.returncode != 0 or "FATAL" in played.stdout + played.stderr:
         fail(f"the model run failed, see {folder / 'palcap_model_run.log'}")
     figures = model_params.read_figures(played.stdout)
-    names = ["model_code", "model_fail", "model_cal_cycles", "model_access_ns", "model_errors", "qcrit_fc", "upset_errors"]
+    names = ["model_code", "model_fail", "model_cal_cycles", "model_access_ns", "model_errors", "qcrit_fc", "upset_errors", "first_upset_fc"]
     missing = [name for name in names if name not in figures]
     if missing:
         fail(f"the model run printed no {', '.join(missing)}")
@@ -127,7 +127,7 @@ def main():
         print(f"transistor_access_ns = {reference['access_ns']:.4f}")
         print(f"access_error_pct = {error_pct:.3f}")
 
-    for name in ["model_code", "model_fail", "model_cal_cycles", "model_access_ns", "model_errors", "qcrit_fc", "upset_errors"]:
+    for name in ["model_code", "model_fail", "model_cal_cycles", "model_access_ns", "model_errors", "qcrit_fc", "upset_errors", "first_upset_fc"]:
         print(f"{name} = {model[name]:g}")
 
 

@@ -122,3 +122,18 @@ Once the whole macro worked in schematic at every corner, the macro as built and
      - Serious
      - The runs end at their last access, the power cycles sit in the inverse pass, and the split is read right after READY. Planted faults aim at short benches.
      - ``make test`` prints its wall and CPU time, recorded in the README.
+   * - D3
+     - An access equation that adds the wordline delay to the delay line's was 31% high against the transistors at tt, because the delay line starts from CLK beside the wordline. A model of the bitline split alone locked about two codes early, because the replica's sense nodes trail its bitlines.
+     - Serious
+     - The model's access is the delay line at the locked code plus DLY to SAE plus SAE to Q. The wordline's arrival and the sense-node lag enter only the calibration, each taken from a deck of the model bench.
+     - The row ``model_access`` at tt in ``signoff run signoff/palcap.toml``.
+   * - D4
+     - The model takes its parameters from the same blocks as the transistors, so a faulted block leaves ``model_access`` met, and a fault in the cell's schematic moves nothing once the cell is extracted.
+     - Serious
+     - The project's row ``model_lock_code`` holds the model's lock code to 2 through 12 at every corner. The planted fault ``delay_input_long`` lengthens the delay line's common input stages, so code 0 fires after the replica passes and the lock code drops out of that range. The layout fault is aimed at LVS.
+     - The faults check of ``signoff run signoff/palcap.toml``.
+   * - D5
+     - The model bench runs at tt for ``model_access``, and signoff empties each run's folder, so a sweep would have used tt's parameters at other corners or read another run's results.
+     - Moderate
+     - The rows ``model_lock_code`` and ``model_upset_check`` run the model bench at all five corners, with its whole-macro reference at tt only. ``make sweep`` runs the bench's own block decks at every point that it sweeps.
+     - The model bench at every corner in ``signoff run signoff/palcap.toml``, and ``make sweep``.

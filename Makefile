@@ -117,7 +117,7 @@ plots: layout $(PLOT_PYTHON)
 # plot a read cycle from a wrdata file, READ_WAVE=FILE
 plots-read: $(PLOT_PYTHON)
 	@test -n "$(READ_WAVE)" || { echo "plots-read: set READ_WAVE to a wrdata file of one read cycle" >&2; exit 1; }
-	$(PLOT_PYTHON) scripts/plots.py read "$(READ_WAVE)" --title "$(READ_TITLE)" --out doc/palcap_read.png
+	$(PLOT_PYTHON) scripts/plots.py read "$(READ_WAVE)" --last-read --title "$(READ_TITLE)" --out doc/palcap_read.png
 
 # plot the lock codes of a signoff output folder, LOCK_RUN=DIR
 plots-lock: $(PLOT_PYTHON)

@@ -201,7 +201,7 @@ let access_ns = access * 1e9
 * waveforms of the run for the datasheet
 set wr_singlescale
 set wr_vecnames
-wrdata model_reference_wave.txt v(clk) v(xcore.wl0) v(xcore.sae) v(xcore.rbl) v(xcore.rblb) v(xcore.bl0) v(xcore.blb0) v(q0)
+wrdata model_reference_wave.txt v(clk) v(xcore.wl0) v(xcore.wl1) v(xcore.sae) v(xcore.rbl) v(xcore.rblb) v(xcore.bl0) v(xcore.blb0) v(q0)
 echo code = $&code
 echo cal_cycles = $&cal_cycles
 echo reads_planned = 4

@@ -25,7 +25,7 @@ STIM_PINS = ["en", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range
 ROOT = Path(__file__).resolve().parent.parent
 
 # nodes written out by a deck that keeps its waveforms
-WAVE_NODES = ["time", "clk", "xcore.wl0", "xcore.sae", "xcore.rbl", "xcore.rblb", "xcore.bl0", "xcore.blb0", "q0"]
+WAVE_NODES = ["time", "clk", "xcore.wl0", "xcore.wl1", "xcore.sae", "xcore.rbl", "xcore.rblb", "xcore.bl0", "xcore.blb0", "q0"]
 
 
 def edge(cycle):
@@ -279,7 +279,7 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
     saved = ("v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) "
              + " ".join(f"v(q{i})" for i in range(16)) + " " + " ".join(f"v(xcore.wl{i})" for i in range(16)))
     if wave:
-        saved += " " + " ".join(f"v({node})" for node in WAVE_NODES[2:] if node not in ("q0", "xcore.wl0"))
+        saved += " " + " ".join(f"v({node})" for node in WAVE_NODES[2:] if node not in ("q0", "xcore.wl0", "xcore.wl1"))
     control, last = run_lines(pattern, saved)
     wl_before = [WL_NONE, WL_NONE]
     for cycle, _, word, _ in before:

@@ -333,6 +333,26 @@ def read_access(columns, path="read"):
     return clock, output
 
 
+def last_read_cycle(columns, path="read"):
+    """The columns cut to the clock cycle of the last change of q0, from 1 ns before its edge."""
+    for name in ("time", "v(clk)", "v(q0)"):
+        if name not in columns:
+            raise InputError(f"{path}: no vector {name}")
+    times = columns["time"]
+    level = max(columns["v(clk)"]) / 2
+    q0 = columns["v(q0)"]
+    clock = columns["v(clk)"]
+    changes = [index for index in range(1, len(times)) if (q0[index - 1] - level) * (q0[index] - level) < 0]
+    if not changes:
+        raise InputError(f"{path}: q0 never changes")
+    edges = [times[index] for index in range(1, changes[-1] + 1) if clock[index - 1] < level <= clock[index]]
+    if not edges:
+        raise InputError(f"{path}: no rising clock edge before the last change of q0")
+    start, stop = edges[-1] - 1e-9, edges[-1] + 11e-9
+    keep = [index for index, t in enumerate(times) if start <= t <= stop]
+    return {name: [values[index] for index in keep] for name, values in columns.items()}
+
+
 def plot_read(args):
     import matplotlib
     matplotlib.use("Agg")
@@ -340,11 +360,13 @@ def plot_read(args):
 
     say(f"reading {args.file}")
     columns = read_columns(args.file)
+    if args.last_read:
+        columns = last_read_cycle(columns, args.file)
     clock, output = read_access(columns, args.file)
     say(f"access {1e9 * (output - clock):.3f} ns, clock edge at {1e9 * clock:.3f} ns")
 
     # Plot what the file holds, in a fixed order
-    order = ["v(clk)", "v(xcore.wl0)", "v(xcore.sae)", "v(xcore.rbl)", "v(xcore.rblb)",
+    order = ["v(clk)", "v(xcore.wl0)", "v(xcore.wl1)", "v(xcore.sae)", "v(xcore.rbl)", "v(xcore.rblb)",
              "v(xcore.bl0)", "v(xcore.blb0)", "v(q0)"]
     shown = [name for name in order if name in columns]
     missing = [name for name in order if name not in columns]
@@ -443,6 +465,7 @@ def main(argv=None):
     read = commands.add_parser("read", help="read cycle from a wrdata file")
     read.add_argument("file")
     read.add_argument("--title", default="Read cycle")
+    read.add_argument("--last-read", action="store_true", help="cut a whole run to the cycle of the last change of q0")
     read.add_argument("--out", required=True)
     read.set_defaults(action=plot_read)
 

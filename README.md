@@ -23,7 +23,7 @@ PALCAP is a 16-word by 16-bit radiation-tolerant SRAM macro on SKY130 for a spac
 
 ## Results
 
-Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit 81836ed, with the extracted array and cells and the schematic periphery. That run ended in SIGNOFF OPEN for `signoff/palcap.toml`, where only the rows on `signoff/pending` failed, and SIGNOFF PASS for `signoff/palcap_array.toml`. It took 47.5 min of wall time and 291.5 min of CPU on 8 cores. The whole table is left in `build/signoff/palcap/spec/table.md`. No datasheet exists yet.
+Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit 81836ed, with the extracted array and cells and the schematic periphery. That run ended in SIGNOFF OPEN for `signoff/palcap.toml`, where only the rows on `signoff/pending` failed, and SIGNOFF PASS for `signoff/palcap_array.toml`. It took 47.5 min of wall time and 291.5 min of CPU on 8 cores. The whole table is left in `build/signoff/palcap/spec/table.md`. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure of the specification with its source, whether it was taken before or after calibration, and its run, together with the timed model, its sweep and the plots.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -35,8 +35,12 @@ Every figure below was printed by `.ci/run` (`make test`) on a clean clone of co
 | Bitline split at SAE, worst column, 1.45 V, -40 and 85 C | at least 100 mV | 453.9, 357.0 mV | 440.8, 380.6 mV | 484.4, 407.1 mV | 548.4, 464.1 mV | 362.2, 311.6 mV |
 | Split on the sense nodes, worst data amplifier, -40 and 85 C | none | 226.7, 227.9 mV | 212.9, 253.4 mV | 242.9, 264.3 mV | 199.3, 267.6 mV | 211.8, 221.5 mV |
 | Hold leakage, clock stopped (stretch) | at most 1 uA at ff | | | 8.71 uA, missed | | |
+| Model access against the transistors (model_access) | within 15% at tt | 1.175% | | | | |
+| Model lock code (model_lock_code, the project's) | 2 to 12 | 9 | 6 | 10 | 6 | 8 |
+| Logic testbench failures (logic_bench) | 0 | 0 | | | | |
+| Routed calibration logic, setup and hold slack, violations | at least 0 ns, 0 | 0.2519 ns (ss_n40C_1v44), 0.1705 ns (ff_n40C_1v95), 0 | | | | |
 
-The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The critical charge, ratio, read SNM, offset, skew, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and, for the drawn cells, in the sections below. Both planted faults were caught.
+The model, logic and flow rows above are from `signoff sim signoff/palcap.toml model|logic|flow --corner tt` at commits 5344641 and 5989d78, and the model's lock codes away from tt from `make sweep` at commit a86f474, since that CI run predates them. The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The critical charge, ratio, read SNM, offset, skew, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and, for the drawn cells, in the sections below. Both planted faults were caught.
 
 ### Drawn core
 
@@ -173,8 +177,12 @@ Each fault is a patch that `signoff run` applies to a copy of the project, where
 |---|---|---|---|---|
 | replica_skew_swapped | `signoff/palcap.toml` | `tests/faults/replica_skew_swapped.patch` | row replica_skew | the long channel (l=0.54) of the replica latch is put on xmn2, the BLB side, in place of xmn1 |
 | layout_missing_via3 | `signoff/palcap_array.toml` | `tests/faults/layout_missing_via3.patch` | LVS of palcap_cell | one strap's via3 is left out of the drawing script, so one top plate floats |
+| delay_input_long | `signoff/palcap.toml` | `tests/faults/delay_input_long.patch` | row model_lock_code | the delay line's ten common input stages get the 0.5 um channels of the control block's stretched chain in place of 0.15 um |
+| cal_margin_dropped | `signoff/palcap.toml` | `tests/faults/cal_margin_dropped.patch` | row logic_bench | the state machine stops stepping on the edge that sees the first pass, so it locks without its margin step |
 
 The offset bench searches the replica skew over both signs, so the swapped latch prints a figure of its own instead of no value. On a copy with the patch, `signoff sim signoff/palcap.toml offset --corner tt --at vdd=1.45 --samples 3` printed skews from -166.5 to -159.4 mV, each under the row's 120 mV. A missing plate would still leave a critical charge far above 12 fC, so the layout fault is aimed at LVS, which finds the floating top plate. Both were caught by `.ci/run` at commit 81836ed (27 s and 3 s for the fault checks).
+
+The model takes its parameters from the same blocks as the transistors, so a faulted block would leave model_access met. The delay-line fault instead moves code 0 of the delay line to about 1.5 ns after CLK, after the replica has split, so the model locks code 1, under the project's row model_lock_code (a run of `scripts/model_bench.py` at tt on a netlist with the patch's change, outside signoff). On a copy with the margin fault, the logic testbench reported 36 failed cases.
 
 ## Commands
 
@@ -188,6 +196,11 @@ You need ngspice 45, Icarus Verilog 13, Python 3, GNU make, the sky130A kit unde
 | `make capcompare` | runs the critical-charge benches at tt for the cell with its capacitors across Q and QB and for a copy with the same plates taken to VSS |
 | `make crossings` | runs the short block benches once at each crossing corner of `tests/crossings.toml` (see Crossings) |
 | `make cells` | fails if the committed delay line or decoder differs from what `scripts/gen_cells.py` writes |
+| `make logic` | runs the logic testbench around the model and the calibration RTL's own testbench |
+| `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow` and runs the reset test on its netlist |
+| `make sweep` | runs the model bench at every process corner over 1.45, 1.8 and 1.95 V and -40, 27 and 85 C, and writes `build/sweep/sweep.md` (about 100 min of CPU) |
+| `make plots` | runs the plot benches and writes the datasheet's butterfly, critical-charge and layout plots (needs network access once, for matplotlib in `build/venv`) |
+| `make plots-read READ_WAVE=FILE`, `make plots-lock LOCK_RUN=DIR` | plot the last read of a model reference run and the lock codes of a signoff output folder |
 
 `.ci/run` installs what the build needs and calls `make test`.
 
@@ -217,8 +230,14 @@ While READY is low the state machine holds CAL high, which forces a read of the 
 |---|---|
 | `cells/` | one subcircuit a block, with the reasons for its sizes beside the devices; all are hand-written except palcap_delay and palcap_decoder |
 | `rtl/palcap_cal.sv` | calibration state machine |
+| `rtl/palcap_model.sv` | timed real-number model of the macro and its logic |
+| `scripts/model_bench.py`, `scripts/model_params.py` | the model bench and its parameter extraction |
+| `scripts/sweep.sh`, `scripts/sweep_table.py` | the model sweep and its table |
+| `scripts/flow.sh`, `scripts/flow_figures.py`, `flow/` | the calibration logic's OpenROAD flow, its constraints and its figures |
+| `scripts/logic_bench.sh` | the logic testbench's runner |
+| `scripts/plots.py` | the datasheet's plots |
 | `benches/` | ngspice decks, one for each row of the specification and the project's own rows |
-| `scripts/gen_benches.py` | writes the macro, split, leak and demonstration decks and their Icarus tops (`benches/palcap_*_stim.sv`) from one access schedule |
+| `scripts/gen_benches.py` | writes the macro, split, leak, demonstration and model decks and their Icarus tops (`benches/palcap_*_stim.sv`) from one access schedule |
 | `scripts/draw_array.py` | draws the bitcell, the plain cell and the array |
 | `scripts/plot_layout.py` | plots the bitcell layout into `doc/palcap_cell_layout.png` |
 | `scripts/gen_cells.py` | writes palcap_delay and palcap_decoder |
@@ -226,6 +245,7 @@ While READY is low the state machine holds CAL high, which forces a read of the 
 | `scripts/demo.sh` | runs and follows the demonstration deck (`tests/demo.toml`) |
 | `scripts/timed.py` | prints the wall and CPU time of `make test` |
 | `signoff/` | the sign-off configurations, the copied limits and the open list |
-| `tests/` | the state machine's Icarus testbench, the generators' tests, test cases, the crossing corners (`crossings.toml`) and the planted faults (`faults/`) |
+| `tests/` | the state machine's Icarus testbench, the logic testbench around the model (`palcap_logic_tb.sv`), the reset test for the RTL and the routed netlist (`palcap_cal_reset_tb.sv`), the model sweep's corners (`sweep.toml`), the generators' tests, test cases, the crossing corners (`crossings.toml`) and the planted faults (`faults/`) |
+| `doc/datasheet.md` | the datasheet |
 | `doc/design_review.rst` | the findings of the plan's review and the test or run that covers each |
 | `doc/failures.md` | design failures met so far, with cause and fix |

@@ -1,8 +1,6 @@
-# PALCAP datasheet (draft)
+# PALCAP datasheet
 
 PALCAP is a 16-word by 16-bit static RAM macro on SKY130 for radiation-tolerant storage. Each bitcell is a 6T cell with two cap_mim_m3_1 capacitors drawn over it and connected across its storage nodes Q and QB, which raises the charge that a particle strike must deposit to flip it. The decoder, precharge, write drivers, sense amplifiers and latches are plain CMOS. Because the capacitors slow the bitlines, a state machine calibrates the sense-enable delay after every reset, and the macro reads with the delay code that it has locked. The macro runs at 50 MHz from 1.45 to 1.95 V and from -40 to 85 C.
-
-This draft gives the figures that have been simulated so far. Rows that wait for the behavioural model, the logic testbench or the routed calibration logic are marked "not yet run".
 
 ## Pins
 
@@ -51,9 +49,122 @@ While READY is low the state machine holds CAL high, which forces a read of the 
 
 The lock codes and cycles were printed by the macro bench in `.ci/run` at commit 81836ed, with the extracted array and cells and the schematic periphery. The ss and sf corners take high resistance and capacitance, the ff and fs corners low.
 
+### Calibration logic
+
+The state machine is `rtl/palcap_cal.sv`, mapped to sky130_fd_sc_hd by the stock OpenROAD flow (`make flow`, `scripts/flow.sh`). It runs on the falling edge of CLK, synchronises the release of RST_N with two flip-flops, and gates its outputs with RST_N so that they are defined while reset is held. The flow times it at 50 MHz at ss_n40C_1v44 and ff_n40C_1v95 with a 5% derate. OK must arrive within 6 ns of the rising edge, which leaves margin over the slowest replica read (2.7 ns at ss), and the outputs must reach the macro within 16 ns of the falling edge. At ss_100C_1v40 the routed block left 0.99 ns of setup slack, against 0.25 ns at ss_n40C_1v44, so the flow uses the cold corner.
+
+| Figure | Limit | Value | Corner |
+|---|---|---|---|
+| Setup slack (logic_setup) | at least 0 ns | 0.2519 ns | ss_n40C_1v44 |
+| Hold slack (logic_hold) | at least 0 ns | 0.1705 ns | ff_n40C_1v95 |
+| Routing DRC and antenna violations (logic_route) | 0 | 0 | |
+
+The figures are those of the flow bench (`signoff sim signoff/palcap.toml flow`), which prints them from the routed block's reports and then runs the reset test on the routed netlist in Icarus with the kit's cell models. The flow takes about 80 s of CPU.
+
 ### Stability and start-up
 
 The macro contains no linear feedback amplifier, bias generator or other self-biased block, so it has no stability or start-up figure. Its sense amplifiers are clocked latches, whose offset and skew are given below, and its only start-up behaviour is the calibration above.
+
+## Timed model
+
+`rtl/palcap_model.sv` is a timed real-number SystemVerilog model of the macro with the same pins, plus STRIKE, STRIKE_WORD, STRIKE_BIT and the real input STRIKE_FC, which name a word, a bit and a charge. It holds the calibration RTL itself and follows the circuit with three equations. Its ten parameters are read from the file named by `+palcap_params`, and the model bench writes that file from its own block decks at the corner it runs.
+
+Access from the rising edge is the delay line at the locked code, DLY to SAE, and SAE to Q, because the delay line starts from CLK beside the wordline:
+
+    t_access = t_offset + code * t_step + t_dly_sae + t_sae_q
+
+During calibration the replica's sense nodes split at the cell current over the bitline capacitance, from the wordline's arrival and behind the sense-node lag. A code passes when that split at its SAE exceeds the replica's skew:
+
+    split(t) = (I_cell / C_bl) * (t - t_wordline - t_lag)
+    pass(code) = split(t_offset + code * t_step + t_dly_sae) > skew
+
+The logic then locks the first passing code plus one, or 15 with FAIL. A strike whose charge exceeds the extracted cell's critical charge at the present corner flips the addressed bit, and a smaller one leaves it.
+
+| Parameter | Deck | tt, 1.8 V, 27 C |
+|---|---|---|
+| t_offset, CLK to DLY at code 0 | `benches/model_sae.sp`: least-squares line through all 16 codes | 408.6 ps |
+| t_step | as above | 43.40 ps |
+| t_dly_sae, into 17 amplifiers | as above, mean of 16 codes | 205.0 ps |
+| t_sae_q, at 20 fF | as above, slower Q edge | 338.6 ps |
+| t_wordline, CLK to the wordline at the replica column | `benches/model_wordline.sp` (latches, control, decoder, extracted array, replica column) | 705.6 ps |
+| I_cell, replica column with its bitline 150 mV down | `benches/model_cell.sp` | 79.22 uA |
+| C_bl, I_cell over the split's slope from 50 to 250 mV | `benches/model_wordline.sp` | 43.10 fF |
+| t_lag, sense nodes behind the bitline split at the skew | as above | 93.8 ps |
+| skew of the replica amplifier | `benches/model_skew.sp` | 219.5 mV |
+| critical charge of the extracted cell | `benches/qcrit.sp` at the corner's own supply and temperature | 64.96 fC |
+
+The model bench (`scripts/model_bench.py`, the command bench `model`) runs these decks through signoff's header and netlist, runs the model in Icarus, and at tt runs a short whole-macro reference (`benches/model_reference.sp`: calibration, two writes and four timed reads) in transistors. The parameters are those of `signoff sim signoff/palcap.toml model --corner tt` at commit 5344641.
+
+| Figure | Model | Transistors | Row |
+|---|---|---|---|
+| Read access at tt | 1.343 ns | 1.3274 ns | model_access: 1.175%, at most 15% |
+| Lock code at tt | 9 | 9 | model_lock_code: 2 to 12 at every corner |
+| Calibration cycles at tt | 11 | 11 | |
+| Upset check | a strike 5% under the critical charge leaves the bit, 5% over flips it | | model_upset_check: 0 errors at every corner |
+
+### Model sweep
+
+`make sweep` runs the model bench at each process corner over three supplies and three temperatures (`scripts/sweep.sh`, corners in `tests/sweep.toml`), each point with its own block decks and without the whole-macro reference, and `scripts/sweep_table.py` writes the table. The run below is `make sweep` at commit a86f474, 45 points with 5 jobs. Every point ran, none locked with FAIL, and each upset check was met. The last column is the smallest strike of a 5 fC grid from 5 to 200 fC that flipped a stored bit.
+
+| Process | VDD (V) | Temp (C) | Lock code | FAIL | Access (ns) | Step (ps) | Skew (mV) | Qcrit (fC) | First upset on a 5 fC grid (fC) | Upset check |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.45 | -40 | 6 | 0 | 2.126 | 70.6 | 143.9 | 52.0 | 55 | met |
+| tt | 1.45 | 27 | 7 | 0 | 2.037 | 67.1 | 155.4 | 51.1 | 55 | met |
+| tt | 1.45 | 85 | 8 | 0 | 2.027 | 65.5 | 175.5 | 50.1 | 55 | met |
+| tt | 1.8 | -40 | 8 | 0 | 1.285 | 42.2 | 194.3 | 65.9 | 70 | met |
+| tt | 1.8 | 27 | 9 | 0 | 1.343 | 43.4 | 219.5 | 65.0 | 65 | met |
+| tt | 1.8 | 85 | 9 | 0 | 1.367 | 44.5 | 242.0 | 63.7 | 65 | met |
+| tt | 1.95 | -40 | 8 | 0 | 1.092 | 36.7 | 222.3 | 71.6 | 75 | met |
+| tt | 1.95 | 27 | 9 | 0 | 1.170 | 38.3 | 256.8 | 70.8 | 75 | met |
+| tt | 1.95 | 85 | 10 | 0 | 1.246 | 39.7 | 273.0 | 69.5 | 70 | met |
+| ss | 1.45 | -40 | 6 | 0 | 2.720 | 87.5 | 142.2 | 57.6 | 60 | met |
+| ss | 1.45 | 27 | 6 | 0 | 2.469 | 81.6 | 148.9 | 56.1 | 60 | met |
+| ss | 1.45 | 85 | 7 | 0 | 2.417 | 79.4 | 165.3 | 54.7 | 55 | met |
+| ss | 1.8 | -40 | 7 | 0 | 1.494 | 50.4 | 189.4 | 73.5 | 75 | met |
+| ss | 1.8 | 27 | 8 | 0 | 1.566 | 51.7 | 215.8 | 71.5 | 75 | met |
+| ss | 1.8 | 85 | 9 | 0 | 1.637 | 52.5 | 234.2 | 69.7 | 70 | met |
+| ss | 1.95 | -40 | 8 | 0 | 1.300 | 42.8 | 211.3 | 80.3 | 85 | met |
+| ss | 1.95 | 27 | 9 | 0 | 1.389 | 44.7 | 243.7 | 78.0 | 80 | met |
+| ss | 1.95 | 85 | 9 | 0 | 1.428 | 46.2 | 259.5 | 76.1 | 80 | met |
+| ff | 1.45 | -40 | 7 | 0 | 1.761 | 59.6 | 143.5 | 46.1 | 50 | met |
+| ff | 1.45 | 27 | 8 | 0 | 1.721 | 56.1 | 165.9 | 46.2 | 50 | met |
+| ff | 1.45 | 85 | 8 | 0 | 1.681 | 55.2 | 183.9 | 45.7 | 50 | met |
+| ff | 1.8 | -40 | 8 | 0 | 1.095 | 37.2 | 200.4 | 58.5 | 60 | met |
+| ff | 1.8 | 27 | 9 | 0 | 1.152 | 38.3 | 232.2 | 58.3 | 60 | met |
+| ff | 1.8 | 85 | 9 | 0 | 1.171 | 38.9 | 254.5 | 58.0 | 60 | met |
+| ff | 1.95 | -40 | 9 | 0 | 0.965 | 32.3 | 234.3 | 63.7 | 65 | met |
+| ff | 1.95 | 27 | 9 | 0 | 1.006 | 33.5 | 257.1 | 63.3 | 65 | met |
+| ff | 1.95 | 85 | 10 | 0 | 1.075 | 34.9 | 277.5 | 63.0 | 65 | met |
+| sf | 1.45 | -40 | 6 | 0 | 2.269 | 75.8 | 148.3 | 55.4 | 60 | met |
+| sf | 1.45 | 27 | 7 | 0 | 2.046 | 68.5 | 159.8 | 54.6 | 55 | met |
+| sf | 1.45 | 85 | 8 | 0 | 1.976 | 65.2 | 178.7 | 53.8 | 55 | met |
+| sf | 1.8 | -40 | 8 | 0 | 1.266 | 43.1 | 207.0 | 71.0 | 75 | met |
+| sf | 1.8 | 27 | 9 | 0 | 1.312 | 43.4 | 227.5 | 69.9 | 70 | met |
+| sf | 1.8 | 85 | 9 | 0 | 1.321 | 44.0 | 245.0 | 68.7 | 70 | met |
+| sf | 1.95 | -40 | 8 | 0 | 1.090 | 37.9 | 218.7 | 77.5 | 80 | met |
+| sf | 1.95 | 27 | 9 | 0 | 1.151 | 38.8 | 247.0 | 76.4 | 80 | met |
+| sf | 1.95 | 85 | 10 | 0 | 1.205 | 39.1 | 272.9 | 75.1 | 80 | met |
+| fs | 1.45 | -40 | 6 | 0 | 2.077 | 69.1 | 137.2 | 48.9 | 50 | met |
+| fs | 1.45 | 27 | 7 | 0 | 2.077 | 68.0 | 151.6 | 47.9 | 50 | met |
+| fs | 1.45 | 85 | 8 | 0 | 2.109 | 67.4 | 169.9 | 46.8 | 50 | met |
+| fs | 1.8 | -40 | 8 | 0 | 1.298 | 41.8 | 198.1 | 61.1 | 65 | met |
+| fs | 1.8 | 27 | 9 | 0 | 1.386 | 43.9 | 219.8 | 60.4 | 65 | met |
+| fs | 1.8 | 85 | 9 | 0 | 1.424 | 45.4 | 235.1 | 59.2 | 60 | met |
+| fs | 1.95 | -40 | 8 | 0 | 1.109 | 36.5 | 220.7 | 66.2 | 70 | met |
+| fs | 1.95 | 27 | 9 | 0 | 1.214 | 39.2 | 238.8 | 65.5 | 70 | met |
+| fs | 1.95 | 85 | 9 | 0 | 1.263 | 40.7 | 261.2 | 64.4 | 65 | met |
+
+Slowest access: 2.720 ns at ss, 1.45 V, -40 C. Lock codes from 6 (tt, 1.45 V, -40 C) to 10 (tt, 1.95 V, 85 C). Points that gave no figure: 0 of 45.
+
+At the lock's own corners the model agrees with the transistors of the macro bench (`.ci/run` at commit 81836ed) to within one code and 2%:
+
+| Corner | Model lock code | Transistor lock code | Model access | Transistor access |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 9 | 9 | 1.343 ns | 1.329 ns |
+| ss, 1.45 V, -40 C | 6 | 6 | 2.720 ns | 2.705 ns |
+| ff, 1.95 V, 85 C | 10 | 10 | 1.075 ns | 1.064 ns |
+| sf, 1.45 V, -40 C | 6 | 7 | 2.269 ns | 2.313 ns |
+| fs, 1.45 V, 85 C | 8 | 8 | 2.109 ns | 2.085 ns |
 
 ## Capacitor connection
 
@@ -73,6 +184,8 @@ Every figure is at the corner's process and its resistor and MIM corner. Rows wi
 - CI: `.ci/run` (`make test`) on a clean clone of commit 81836ed, which ended in SIGNOFF OPEN for `signoff/palcap.toml` and SIGNOFF PASS for `signoff/palcap_array.toml`.
 - Plots: `make plots` at commit a7c5caf, which runs `signoff sim signoff/palcap.toml qcrit --corner C` and `signoff sim signoff/palcap.toml qcrit_ratio --corner C` at each corner.
 - Blocks: `signoff sim signoff/palcap.toml BENCH --corner C -j 2` for snm, offset and delay at commit a7c5caf, whose cells and benches are those of commit 81836ed.
+- Model: `signoff sim signoff/palcap.toml model --corner tt` at commit 5344641.
+- Logic and Flow: `signoff sim signoff/palcap.toml logic --corner tt` and `signoff sim signoff/palcap.toml flow --corner tt` at commit 5989d78.
 
 "Extracted" means Magic's extraction of the drawn array and cells (capacitance only) with the schematic periphery, "schematic" the schematic cells.
 
@@ -89,18 +202,18 @@ Every figure is at the corner's process and its resistor and MIM corner. Rows wi
 | read_snm_mean | read SNM, mean of 100 mismatch samples | at least 30 mV | -40 C: 309.2, 321.9, 296.6, 261.1, 350.7 mV; 85 C: 308.3, 324.7, 291.7, 260.8, 350.3 mV | 1.45 V | extracted cell (DC, so the drawn devices alone) | none, cell alone | Blocks |
 | read_snm_sigma | read SNM, sigma of 100 mismatch samples | at most 173.75 mV | -40 C: 7.55, 7.49, 7.58, 7.55, 7.62 mV; 85 C: 7.44, 7.40, 7.45, 7.50, 7.41 mV | 1.45 V | extracted cell | none, cell alone | Blocks |
 | read_snm_4sigma (goal) | mean minus 4 sigma | at least 30 mV | -40 C: 279.0, 291.9, 266.3, 230.9, 320.2 mV; 85 C: 278.6, 295.1, 262.0, 230.8, 320.7 mV | 1.45 V | extracted cell | none, cell alone | Blocks |
-| model_access | model read access against the transistors | at most 15% | not yet run | tt | model | | |
-| logic_bench | failures of the self-checking logic testbench | 0 | not yet run | | model and RTL | | |
-| logic_setup | worst setup slack of the routed calibration logic at 50 MHz | at least 0 ns | not yet run | | flow | | |
-| logic_hold | worst hold slack of the routed calibration logic | at least 0 ns | not yet run | | flow | | |
-| logic_route | router rule and antenna violations | 0 | not yet run | | flow | | |
+| model_access | model read access against the transistors | at most 15% | 1.175% (model 1.343 ns, transistors 1.3274 ns) | tt | model against extracted | after | Model |
+| logic_bench | failed cases of the logic testbench around the model and of the RTL's own testbench | 0 | 0 of 42 | | model and RTL in Icarus | the calibration itself | Logic |
+| logic_setup | worst setup slack of the routed calibration logic at 50 MHz | at least 0 ns | 0.2519 ns | ss_n40C_1v44, 5% derate | routed netlist | | Flow |
+| logic_hold | worst hold slack of the routed calibration logic | at least 0 ns | 0.1705 ns | ff_n40C_1v95, 5% derate | routed netlist | | Flow |
+| logic_route | router rule and antenna violations | 0 | 0 | | routed layout | | Flow |
 | hold_leakage (stretch) | supply current with the clock stopped | at most 1 uA at ff | 8.71 uA, missed | ff | extracted | none, code held at 0 | CI |
 
 The read SNM is smallest at sf. The critical charge and its ratio are lowest at ff and fs, the two corners with low MIM capacitance. The hold leakage misses its stretch limit because the idle periphery still uses minimum channels.
 
 ### Project rows
 
-The project adds four rows for the blocks that calibration relies on. The offset bench takes its temperature from the corner and its supply from the row.
+The project adds six rows, four for the blocks that calibration relies on and two that run the model at every corner. The offset bench takes its temperature from the corner and its supply from the row.
 
 | Row | Figure | Limit | Value | Conditions | Source | Calibration | Run |
 |---|---|---|---|---|---|---|---|
@@ -108,6 +221,8 @@ The project adds four rows for the blocks that calibration relies on. The offset
 | replica_skew | smallest skew of palcap_sense_replica toward the wrong answer, 30 samples | at least 120 mV | 143.4, 131.0, 170.5, 134.8, 157.4 mV | 1.45 V, corner temperature | schematic | none, block alone | Blocks |
 | delay_step | mean step of the sense-enable delay line | 35 to 50 ps at tt | 42.04 ps (400 ps at code 0, 1031 ps at code 15) | tt | schematic | none, block alone | Blocks |
 | cosim_cycles | falling edges from reset release to READY for a first pass at code 5 | exactly 8 | 8 | tt | RTL in Icarus through d_cosim | the calibration itself | CI |
+| model_lock_code | model's lock code from the corner's own block decks | 2 to 12 | 9, 6, 10, 6, 8 | each corner | model | the calibration itself | Model at tt, Sweep at the other corners |
+| model_upset_check | wrong results of the model's upset check | 0 | 0 at every corner | each corner | model | none | Model at tt, Sweep at the other corners |
 
 ### Critical charge
 
@@ -123,7 +238,7 @@ The curves were plotted by `scripts/plots.py butterfly` from `signoff sim tests/
 
 ### Read waveform and lock code
 
-The read cycle from CLK to Q and the lock code of the model against the transistors will be plotted from the model bench's whole-macro reference run, which has not been run yet.
+READ_AND_LOCK
 
 ## Layout
 

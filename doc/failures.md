@@ -67,3 +67,27 @@ At the crossing corners of `tests/crossings.toml` the delay step ran from 31.6 p
 
 ## Replica column lighter than the extracted data columns
 Once the macro simulated the extracted array, each data bitline carried 19.5 fF of wiring, while the replica cells kept the 0.66 fF a cell that the plan's pitch had given (about 12 fF a bitline). At the crossing corners the replica's bitlines split faster than any data column's (593 mV against 441 mV at ss, 1.45 V, -40 C), so calibration locked about one code early. The replica cell's estimates now follow the extraction (0.95 fF to the rails and 0.27 fF to q a bitline, 1.13 fF a wordline), and the split bench at tt and ss gives the replica and the worst data column within 4% of each other (380.6 mV against 375.0 mV at ss, 85 C).
+
+## Model decks with a coarse step ceiling
+The first model decks took a 100 ps ceiling on the time step to run faster. The delay line's code 0 then came out 30 ps early against a 20 ps ceiling, single codes moved by up to 30 ps, and the replica bitline's slope between 50 and 250 mV moved by 7%, because a 100 ps step puts one or two points on a 120 ps ramp. Both decks now keep 20 ps and start their first clock edge at 5 ns from the operating point, which brought the block decks to about 2 min of CPU at tt.
+
+## Parameter in a control block
+The first model decks computed VDD/2 as `{vdd} / 2` inside their control blocks, where ngspice does not expand a netlist parameter, and every measure failed. They take it from the supply node, `v(vdd)[0] / 2`.
+
+## Error filter that matched a figure
+The model bench first failed any deck whose log held a line starting with "error", and the whole-macro reference prints `errors = 0`, so a good run was failed. It now matches ngspice's `Error:` lines as a word.
+
+## Icarus and the model's parameter file
+Icarus 13 rejected an unpacked array parameter in the model's run and mishandled a `case` on a string when it read the parameter file. The run uses two plain parameters and the model an `if` chain of string compares.
+
+## A planted fault that stalled a deck
+The first circuit fault for the model shrank the SAE driver's last stage by a factor of 10 (a dropped digit). With it, the wordline deck stayed in ngspice's dynamic gmin stepping for minutes, so the fault run would have failed on a time-out rather than on the figure. The fault now lengthens the delay line's common input stages, which leaves every deck quick and moves the model's lock code to 1.
+
+## Read plot search that never advanced
+The first cut of `scripts/plots.py read --last-read` searched for each crossing after the time of the one before, and an interpolated crossing time lies before its sample, so the same crossing was found again until the process ran out of memory and the kernel stopped it. The search now walks the samples once.
+
+## Capacitor comparison on the same extraction
+After the cell was drawn, `make capcompare` swapped the rail variant's schematic into a copy, but the configuration simulated the drawn cell's extraction in both copies and printed 50.08 fC twice. Both runs now take `--schematic`.
+
+## Calibration logic's OK budget at the slow corner
+The first flow constrained OK at 8 ns after the rising edge, the read access limit. The falling-edge flip-flops then had 2 ns, less than one OR gate and the flip-flop's setup at ss_n40C_1v44, and the flow left -0.75 ns of setup slack. OK is now budgeted at 6 ns, over twice the slowest replica read (2.7 ns at ss).

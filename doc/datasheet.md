@@ -51,7 +51,7 @@ The lock codes and cycles were printed by the macro bench in `.ci/run` at commit
 
 ### Calibration logic
 
-The state machine is `rtl/palcap_cal.sv`, mapped to sky130_fd_sc_hd by the stock OpenROAD flow (`make flow`, `scripts/flow.sh`). It runs on the falling edge of CLK, synchronises the release of RST_N with two flip-flops, and gates its outputs with RST_N so that they are defined while reset is held. The flow times it at 50 MHz at ss_n40C_1v44 and ff_n40C_1v95 with a 5% derate. OK must arrive within 6 ns of the rising edge, which leaves margin over the slowest replica read (2.7 ns at ss), and the outputs must reach the macro within 16 ns of the falling edge. At ss_100C_1v40 the routed block left 0.99 ns of setup slack, against 0.25 ns at ss_n40C_1v44, so the flow uses the cold corner.
+The state machine is `rtl/palcap_cal.sv`, mapped to sky130_fd_sc_hd by the stock OpenROAD flow (`make flow`, `scripts/flow.sh`). It runs on the falling edge of CLK, synchronises the release of RST_N with two flip-flops, and gates its outputs with RST_N so that they are defined while reset is held. The flow times it at 50 MHz at ss_n40C_1v44 and ff_n40C_1v95 with a 5% derate. OK must arrive within 6 ns of the rising edge, which leaves margin over the slowest replica read (2.7 ns at ss), and the outputs are budgeted to settle 4 ns before the next rising edge. At ss_100C_1v40 the routed block left 0.99 ns of setup slack, against 0.25 ns at ss_n40C_1v44, so the flow uses the cold corner.
 
 | Figure | Limit | Value | Corner |
 |---|---|---|---|

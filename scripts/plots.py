@@ -49,6 +49,8 @@ def read_columns(path):
 
 
 def read_figures(path):
+    """Every "name = number" line of a log. A name printed with two values, as ngspice's
+    meas lines in a loop are, reads as None and fails only where it is used."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no such file")
@@ -59,7 +61,7 @@ def read_figures(path):
             continue
         name, value = found.group(1), float(found.group(2))
         if name in figures and figures[name] != value:
-            raise InputError(f"{path}: {name} printed twice, as {figures[name]:g} and {value:g}")
+            value = None
         figures[name] = value
     return figures
 
@@ -67,6 +69,8 @@ def read_figures(path):
 def figure(figures, name, path):
     if name not in figures:
         raise InputError(f"{path}: no figure {name}")
+    if figures[name] is None:
+        raise InputError(f"{path}: {name} printed more than once with different values")
     return figures[name]
 
 

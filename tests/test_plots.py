@@ -82,9 +82,11 @@ class Figures(unittest.TestCase):
                                    "ratio": 2.7834309623, "code": 9.0})
 
     def test_figure_printed_twice_with_two_values_fails(self):
-        log = write(self.folder.name, "run.log", "code = 9\ncode = 8\n")
+        log = write(self.folder.name, "run.log", "code = 9\ncode = 8\nratio = 2.5\n")
+        figures = plots.read_figures(log)
+        self.assertEqual(plots.figure(figures, "ratio", log), 2.5)
         with self.assertRaises(plots.InputError):
-            plots.read_figures(log)
+            plots.figure(figures, "code", log)
 
     def test_missing_figure_fails(self):
         log = write(self.folder.name, "run.log", "code = 9\n")

@@ -23,7 +23,7 @@ PALCAP is a 16-word by 16-bit radiation-tolerant SRAM macro on SKY130 for a spac
 
 ## Results
 
-Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit 81836ed, with the extracted array and cells and the schematic periphery. That run ended in SIGNOFF OPEN for `signoff/palcap.toml`, where only the rows on `signoff/pending` failed, and SIGNOFF PASS for `signoff/palcap_array.toml`. It took 47.5 min of wall time and 291.5 min of CPU on 8 cores. The whole table is left in `build/signoff/palcap/spec/table.md`. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure of the specification with its source, whether it was taken before or after calibration, and its run, together with the timed model, its sweep and the plots.
+Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit e963cfe, with the extracted array and cells and the schematic periphery. That run ended in SIGNOFF PASS for both `signoff/palcap.toml` and `signoff/palcap_array.toml`, and all four planted faults were caught. It took 65.9 min of wall time and 352.9 min of CPU on 8 cores, over the targets of 60 and 180 min, which `signoff/pending` records. The whole table is left in `build/signoff/palcap/spec/table.md`. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure of the specification with its source, whether it was taken before or after calibration, and its run, together with the timed model, its sweep and the plots.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Every figure below was printed by `.ci/run` (`make test`) on a clean clone of co
 | Logic testbench failures (logic_bench) | 0 | 0 | | | | |
 | Routed calibration logic, setup and hold slack, violations | at least 0 ns, 0 | 0.2519 ns (ss_n40C_1v44), 0.1705 ns (ff_n40C_1v95), 0 | | | | |
 
-The model, logic and flow rows above are from `signoff sim signoff/palcap.toml model|logic|flow --corner tt` at commits 5344641 and 5989d78, and the model's lock codes away from tt from `make sweep` at commit a86f474, since that CI run predates them. The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The critical charge, ratio, read SNM, offset, skew, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and, for the drawn cells, in the sections below. Both planted faults were caught.
+The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The critical charge, ratio, read SNM, offset, skew, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and, for the drawn cells, in the sections below. All four planted faults were caught (785 s for the faults check of `signoff/palcap.toml` and 5 s for that of `signoff/palcap_array.toml`).
 
 ### Drawn core
 
@@ -107,7 +107,9 @@ The table compares the schedules on the same circuit (schematic cells with their
 
 The macro runs after the change gave the strict run's lock code and calibration cycles at every corner (8, 5, 8, 6 and 7 at tt, ss, ff, sf and fs), and read access within 0.15% of it (1.2852, 2.6179, 0.996, 2.2388 and 2.0181 ns against 1.285, 2.621, 0.996, 2.241 and 2.018 ns). The split runs after the change gave the strict run's lock code at all ten points (five corners, -40 and 85 C) and bitline splits within 0.5% of it (the largest difference 0.43%, at ss and -40 C). The strict split figures were run for this comparison from the benches of commit 232e919, except those at sf, -40 C and fs, 85 C, which are from CI at that commit.
 
-The change cuts a macro run by about a quarter and a split run by half, which is short of the targets. A macro run with the extracted array took 36.8 min of CPU at tt and 37.5 min at ss with only two runs on the machine (`signoff sim` at commit b85eaec, 42,160 and 42,995 time points), so the macro bench misses its 15-minute budget by more than a factor of 2 whether the machine is loaded or not. Matrix loading took 68% of that time, factoring 15% and truncation-error checks 5%, and 27% of the time points were rejected. The whole of `make test` took 47.5 min of wall time and 291.5 min of CPU on 8 cores at commit 81836ed, against targets of 60 and 180 min. The macro bench's budget and the CPU time of `make test` stand in `signoff/pending` with their figures.
+The change cuts a macro run by about a quarter and a split run by half, which is short of the targets. A macro run with the extracted array took 36.8 min of CPU at tt and 37.5 min at ss with only two runs on the machine (`signoff sim` at commit b85eaec, 42,160 and 42,995 time points), so the macro bench misses its 15-minute budget by more than a factor of 2 whether the machine is loaded or not. Matrix loading took 68% of that time, factoring 15% and truncation-error checks 5%, and 27% of the time points were rejected. The whole of `make test` took 47.5 min of wall time and 291.5 min of CPU on 8 cores at commit 81836ed, against targets of 60 and 180 min.
+
+The model bench, the logic testbench, the flow and two more faults came with commit e963cfe, whose `make test` took 65.9 min of wall time and 352.9 min of CPU. In that run the specification's rows took 52.5 min and the faults check 13.1 min. The model bench ran its block decks in about 4 min a corner under load, and at tt its whole-macro reference as well (14 min in all), and signoff started it only once the first macro run had ended, 36 min into the rows, so it finished last. The faults check reruns the model bench at all five corners for delay_input_long, again with the reference at tt, and the logic testbench for cal_margin_dropped. The macro bench's budget, the CPU time and the wall time of `make test` stand in `signoff/pending` with their figures.
 
 ### Replica path
 
@@ -182,7 +184,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, where
 
 The offset bench searches the replica skew over both signs, so the swapped latch prints a figure of its own instead of no value. On a copy with the patch, `signoff sim signoff/palcap.toml offset --corner tt --at vdd=1.45 --samples 3` printed skews from -166.5 to -159.4 mV, each under the row's 120 mV. A missing plate would still leave a critical charge far above 12 fC, so the layout fault is aimed at LVS, which finds the floating top plate. Both were caught by `.ci/run` at commit 81836ed (27 s and 3 s for the fault checks).
 
-The model takes its parameters from the same blocks as the transistors, so a faulted block would leave model_access met. The delay-line fault instead moves code 0 of the delay line to about 1.5 ns after CLK, after the replica has split, so the model locks code 1, under the project's row model_lock_code (a run of `scripts/model_bench.py` at tt on a netlist with the patch's change, outside signoff). On a copy with the margin fault, the logic testbench reported 36 failed cases.
+The model takes its parameters from the same blocks as the transistors, so a faulted block would leave model_access met. The delay-line fault instead moves code 0 of the delay line to about 1.5 ns after CLK, after the replica has split, so the model locks code 1, under the project's row model_lock_code (a run of `scripts/model_bench.py` at tt on a netlist with the patch's change, outside signoff). On a copy with the margin fault, the logic testbench reported 36 failed cases. All four faults were caught by `.ci/run` at commit e963cfe.
 
 ## Commands
 

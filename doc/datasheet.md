@@ -47,7 +47,7 @@ While READY is low the state machine holds CAL high, which forces a read of the 
 | sf | sf | 1.45 V | -40 C | 7 | 9 |
 | fs | fs | 1.45 V | 85 C | 8 | 10 |
 
-The lock codes and cycles were printed by the macro bench in `.ci/run` at commit 81836ed, with the extracted array and cells and the schematic periphery. The ss and sf corners take high resistance and capacitance, the ff and fs corners low.
+The lock codes and cycles were printed by the macro bench in `.ci/run` at commit e963cfe (and the same at 81836ed), with the extracted array and cells and the schematic periphery. The ss and sf corners take high resistance and capacitance, the ff and fs corners low.
 
 ### Calibration logic
 
@@ -93,7 +93,7 @@ The logic then locks the first passing code plus one, or 15 with FAIL. A strike 
 | skew of the replica amplifier | `benches/model_skew.sp` | 219.5 mV |
 | critical charge of the extracted cell | `benches/qcrit.sp` at the corner's own supply and temperature | 64.96 fC |
 
-The model bench (`scripts/model_bench.py`, the command bench `model`) runs these decks through signoff's header and netlist, runs the model in Icarus, and at tt runs a short whole-macro reference (`benches/model_reference.sp`: calibration, two writes and four timed reads) in transistors. The parameters are those of `signoff sim signoff/palcap.toml model --corner tt` at commit 5344641.
+The model bench (`scripts/model_bench.py`, the command bench `model`) runs these decks through signoff's header and netlist, runs the model in Icarus, and at tt runs a short whole-macro reference (`benches/model_reference.sp`: calibration, two writes and four timed reads) in transistors. The parameters are those of `signoff sim signoff/palcap.toml model --corner tt` at commit 5344641, and `.ci/run` at commit e963cfe printed the same figures.
 
 | Figure | Model | Transistors | Row |
 |---|---|---|---|
@@ -156,7 +156,7 @@ The model bench (`scripts/model_bench.py`, the command bench `model`) runs these
 
 Slowest access: 2.720 ns at ss, 1.45 V, -40 C. Lock codes from 6 (tt, 1.45 V, -40 C) to 10 (tt, 1.95 V, 85 C). Points that gave no figure: 0 of 45.
 
-At the lock's own corners the model agrees with the transistors of the macro bench (`.ci/run` at commit 81836ed) to within one code and 2%:
+At the lock's own corners the model agrees with the transistors of the macro bench to within one code and 2%. Both columns are from `.ci/run` at commit e963cfe, and the model's figures match the sweep's points at the same conditions:
 
 | Corner | Model lock code | Transistor lock code | Model access | Transistor access |
 |---|---|---|---|---|
@@ -181,11 +181,9 @@ Both rows are from `signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner t
 
 Every figure is at the corner's process and its resistor and MIM corner. Rows without their own conditions run at each corner's supply and temperature, as listed under Calibration. The figures are listed in the order tt, ss, ff, sf, fs. Three runs made them:
 
-- CI: `.ci/run` (`make test`) on a clean clone of commit 81836ed, which ended in SIGNOFF OPEN for `signoff/palcap.toml` and SIGNOFF PASS for `signoff/palcap_array.toml`.
+- CI: `.ci/run` (`make test`) on a clean clone of commit e963cfe, which ended in SIGNOFF PASS for `signoff/palcap.toml` and for `signoff/palcap_array.toml`. For the rows that commit 81836ed's run also had, it printed the same figures (compared corner by corner for the macro bench, and by worst and best value for the other rows), since their circuits and benches did not change.
 - Plots: `make plots` at commit a7c5caf, which runs `signoff sim signoff/palcap.toml qcrit --corner C` and `signoff sim signoff/palcap.toml qcrit_ratio --corner C` at each corner.
 - Blocks: `signoff sim signoff/palcap.toml BENCH --corner C -j 2` for snm, offset and delay at commit a7c5caf, whose cells and benches are those of commit 81836ed.
-- Model: `signoff sim signoff/palcap.toml model --corner tt` at commit 5344641.
-- Logic and Flow: `signoff sim signoff/palcap.toml logic --corner tt` and `signoff sim signoff/palcap.toml flow --corner tt` at commit 5989d78.
 
 "Extracted" means Magic's extraction of the drawn array and cells (capacitance only) with the schematic periphery, "schematic" the schematic cells.
 
@@ -202,11 +200,11 @@ Every figure is at the corner's process and its resistor and MIM corner. Rows wi
 | read_snm_mean | read SNM, mean of 100 mismatch samples | at least 30 mV | -40 C: 309.2, 321.9, 296.6, 261.1, 350.7 mV; 85 C: 308.3, 324.7, 291.7, 260.8, 350.3 mV | 1.45 V | extracted cell (DC, so the drawn devices alone) | none, cell alone | Blocks |
 | read_snm_sigma | read SNM, sigma of 100 mismatch samples | at most 173.75 mV | -40 C: 7.55, 7.49, 7.58, 7.55, 7.62 mV; 85 C: 7.44, 7.40, 7.45, 7.50, 7.41 mV | 1.45 V | extracted cell | none, cell alone | Blocks |
 | read_snm_4sigma (goal) | mean minus 4 sigma | at least 30 mV | -40 C: 279.0, 291.9, 266.3, 230.9, 320.2 mV; 85 C: 278.6, 295.1, 262.0, 230.8, 320.7 mV | 1.45 V | extracted cell | none, cell alone | Blocks |
-| model_access | model read access against the transistors | at most 15% | 1.175% (model 1.343 ns, transistors 1.3274 ns) | tt | model against extracted | after | Model |
-| logic_bench | failed cases of the logic testbench around the model and of the RTL's own testbench | 0 | 0 of 42 | | model and RTL in Icarus | the calibration itself | Logic |
-| logic_setup | worst setup slack of the routed calibration logic at 50 MHz | at least 0 ns | 0.2519 ns | ss_n40C_1v44, 5% derate | routed netlist | | Flow |
-| logic_hold | worst hold slack of the routed calibration logic | at least 0 ns | 0.1705 ns | ff_n40C_1v95, 5% derate | routed netlist | | Flow |
-| logic_route | router rule and antenna violations | 0 | 0 | | routed layout | | Flow |
+| model_access | model read access against the transistors | at most 15% | 1.175% (model 1.343 ns, transistors 1.3274 ns) | tt | model against extracted | after | CI |
+| logic_bench | failed cases of the logic testbench around the model and of the RTL's own testbench | 0 | 0 of 42 | | model and RTL in Icarus | the calibration itself | CI |
+| logic_setup | worst setup slack of the routed calibration logic at 50 MHz | at least 0 ns | 0.2519 ns | ss_n40C_1v44, 5% derate | routed netlist | | CI |
+| logic_hold | worst hold slack of the routed calibration logic | at least 0 ns | 0.1705 ns | ff_n40C_1v95, 5% derate | routed netlist | | CI |
+| logic_route | router rule and antenna violations | 0 | 0 | | routed layout | | CI |
 | hold_leakage (stretch) | supply current with the clock stopped | at most 1 uA at ff | 8.71 uA, missed | ff | extracted | none, code held at 0 | CI |
 
 The read SNM is smallest at sf. The critical charge and its ratio are lowest at ff and fs, the two corners with low MIM capacitance. The hold leakage misses its stretch limit because the idle periphery still uses minimum channels.
@@ -221,8 +219,8 @@ The project adds six rows, four for the blocks that calibration relies on and tw
 | replica_skew | smallest skew of palcap_sense_replica toward the wrong answer, 30 samples | at least 120 mV | 143.4, 131.0, 170.5, 134.8, 157.4 mV | 1.45 V, corner temperature | schematic | none, block alone | Blocks |
 | delay_step | mean step of the sense-enable delay line | 35 to 50 ps at tt | 42.04 ps (400 ps at code 0, 1031 ps at code 15) | tt | schematic | none, block alone | Blocks |
 | cosim_cycles | falling edges from reset release to READY for a first pass at code 5 | exactly 8 | 8 | tt | RTL in Icarus through d_cosim | the calibration itself | CI |
-| model_lock_code | model's lock code from the corner's own block decks | 2 to 12 | 9, 6, 10, 6, 8 | each corner | model | the calibration itself | Model at tt, Sweep at the other corners |
-| model_upset_check | wrong results of the model's upset check | 0 | 0 at every corner | each corner | model | none | Model at tt, Sweep at the other corners |
+| model_lock_code | model's lock code from the corner's own block decks | 2 to 12 | 9, 6, 10, 6, 8 | each corner | model | the calibration itself | CI |
+| model_upset_check | wrong results of the model's upset check | 0 | 0 at every corner | each corner | model | none | CI |
 
 ### Critical charge
 
@@ -238,7 +236,13 @@ The curves were plotted by `scripts/plots.py butterfly` from `signoff sim tests/
 
 ### Read waveform and lock code
 
-READ_AND_LOCK
+![Last read of the whole-macro reference at tt](palcap_read.png)
+
+The waveforms are those of the model bench's whole-macro reference in `.ci/run` at commit e963cfe (tt, 1.8 V, 27 C, extracted array), cut to its last read (word 1, so wl1 rises) and plotted by `make plots-read` with `scripts/plots.py read --last-read`. Q0 crosses VDD/2 1.316 ns after CLK, and the slowest bit of the reference's four reads 1.3274 ns after it. The replica bitline falls while its partner stays high, and SAE fires once the split has passed the replica's skew and the margin step.
+
+![Lock code of the model and of the transistors at each corner](palcap_lock.png)
+
+The lock codes were read from the macro and model benches of `.ci/run` at commit e963cfe and plotted by `make plots-lock` with `scripts/plots.py lock`. The model locks the transistors' code at four corners and one code early at sf.
 
 ## Layout
 

@@ -188,7 +188,7 @@ The model takes its parameters from the same blocks as the transistors, so a fau
 
 ## Commands
 
-You need ngspice 45, Icarus Verilog 13, Python 3, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges the project against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
+You need ngspice 45, Icarus Verilog 13, Python 3, GNU make, the sky130A kit under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (for the calibration logic), and `signoff`, the sign-off tool that judges the project against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|

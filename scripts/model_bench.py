@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block decks, the model in Icarus, and at tt a whole-macro reference."""
+"""PALCAP model bench."""
 
 import os
 import re

@@ -1,4 +1,4 @@
-"""Parameters of the PALCAP model from the block decks' figures."""
+"""PALCAP model parameters."""
 
 import re
 

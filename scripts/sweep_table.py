@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Table of the model sweep from the model bench's run folders."""
+"""PALCAP model sweep table."""
 
 import argparse
 import re

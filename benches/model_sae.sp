@@ -230,6 +230,11 @@ let vh = v(vdd)[0] / 2
 let cycle = 0
 while cycle lt 16
   let index = cycle + 1
+  * A failed meas keeps its old value, so each time is cleared first and checked after.
+  let clk_t = 0
+  let dly_t = 0
+  let sae_t = 0
+  let q0_t = 0
   meas tran clk_t when v(clk)=$&vh rise=$&index
   meas tran dly_t when v(dly)=$&vh rise=1 td=$&clk_t
   meas tran sae_t when v(sae)=$&vh rise=1 td=$&clk_t
@@ -237,10 +242,14 @@ while cycle lt 16
   let clk_dly_ps = (dly_t - clk_t) * 1e12
   let dly_sae_ps = (sae_t - dly_t) * 1e12
   let sae_q_ps = (q0_t - sae_t) * 1e12
-  echo clk_dly_ps_$&cycle = $&clk_dly_ps
-  echo dly_sae_ps_$&cycle = $&dly_sae_ps
+  * only edges inside this cycle's high phase count
+  let late = clk_t + 5e-9
+  if clk_t gt 0 and dly_t gt clk_t and sae_t gt dly_t and sae_t lt late
+    echo clk_dly_ps_$&cycle = $&clk_dly_ps
+    echo dly_sae_ps_$&cycle = $&dly_sae_ps
+  end
   * Q starts in either state, so the first cycle may not flip it
-  if cycle gt 0
+  if cycle gt 0 and q0_t gt sae_t and q0_t lt late
     echo sae_q_ps_$&cycle = $&sae_q_ps
   end
   let cycle = cycle + 1

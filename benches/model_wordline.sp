@@ -416,22 +416,30 @@ save v(vdd) v(clk) v(wl0) v(rbl) v(rblb) v(xsar.sl) v(xsar.sr)
 tran 5p 8n 0 20p
 let vh = v(vdd)[0] / 2
 
+let clk_t = 0
+let wl_t = 0
 meas tran clk_t when v(clk)=$&vh rise=1
 meas tran wl_t when v(wl0)=$&vh rise=1 td=$&clk_t
 let wordline_ps = (wl_t - clk_t) * 1e12
-echo wordline_ps = $&wordline_ps
+if clk_t gt 0 and wl_t gt clk_t
+  echo wordline_ps = $&wordline_ps
+end
 
 * time each split level on the replica's bitlines and on its sense nodes
 let bitline_split = v(rblb) - v(rbl)
 let sense_split = v(xsar.sr) - v(xsar.sl)
 foreach level 50 100 150 200 250 300 350 400
   let volts = $level / 1000
+  let bitline_t = 0
+  let sense_t = 0
   meas tran bitline_t when bitline_split=$&volts rise=1 td=$&clk_t
   meas tran sense_t when sense_split=$&volts rise=1 td=$&clk_t
   let bitline_ps = (bitline_t - clk_t) * 1e12
   let sense_ps = (sense_t - clk_t) * 1e12
-  echo bitline_ps_$level = $&bitline_ps
-  echo sense_ps_$level = $&sense_ps
+  if bitline_t gt clk_t and sense_t gt clk_t
+    echo bitline_ps_$level = $&bitline_ps
+    echo sense_ps_$level = $&sense_ps
+  end
 end
 .endc
 .end

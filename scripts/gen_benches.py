@@ -470,6 +470,17 @@ def split_deck():
     return lines
 
 
+def checkerboard_ic(array):
+    """Initial conditions that store the checkerboard in the extracted array, by its flat node names."""
+    lines = []
+    for row in range(16):
+        for column in range(16):
+            bit = (CHECKER[row % 2] >> column) & 1
+            cell = f"{array}.xr{row}_xc{column}"
+            lines.append(f".ic v({cell}_q)={{{bit}*vdd}} v({cell}_qb)={{{1 - bit}*vdd}}")
+    return lines
+
+
 def leak_deck():
     lines = ["PALCAP hold leakage bench",
              "* Written by scripts/gen_benches.py; edit the script, not this deck.",
@@ -483,11 +494,7 @@ def leak_deck():
              "* stored checkerboard",
              "* Every cell starts from a set state, because a symmetric cell ramped from 0 V can sit at VDD/2 and",
              "* draw crowbar current that no real cell would. The nodes carry the extracted array's flat names."]
-    for row in range(16):
-        for column in range(16):
-            bit = (CHECKER[row % 2] >> column) & 1
-            cell = f"xcore.xarray.xr{row}_xc{column}"
-            lines.append(f".ic v({cell}_q)={{{bit}*vdd}} v({cell}_qb)={{{1 - bit}*vdd}}")
+    lines += checkerboard_ic("xcore.xarray")
     lines += ["",
               ".tran 100p 60n",
               ".meas tran idle_current avg i(vvdd) from=40n to=60n",
@@ -576,6 +583,11 @@ def model_sae_deck():
              "let cycle = 0",
              f"while cycle lt {cycles}",
              "  let index = cycle + 1",
+             "  * A failed meas keeps its old value, so each time is cleared first and checked after.",
+             "  let clk_t = 0",
+             "  let dly_t = 0",
+             "  let sae_t = 0",
+             "  let q0_t = 0",
              "  meas tran clk_t when v(clk)=$&vh rise=$&index",
              "  meas tran dly_t when v(dly)=$&vh rise=1 td=$&clk_t",
              "  meas tran sae_t when v(sae)=$&vh rise=1 td=$&clk_t",
@@ -583,10 +595,14 @@ def model_sae_deck():
              "  let clk_dly_ps = (dly_t - clk_t) * 1e12",
              "  let dly_sae_ps = (sae_t - dly_t) * 1e12",
              "  let sae_q_ps = (q0_t - sae_t) * 1e12",
-             "  echo clk_dly_ps_$&cycle = $&clk_dly_ps",
-             "  echo dly_sae_ps_$&cycle = $&dly_sae_ps",
+             "  * only edges inside this cycle's high phase count",
+             f"  let late = clk_t + {period / 2:g}e-9",
+             "  if clk_t gt 0 and dly_t gt clk_t and sae_t gt dly_t and sae_t lt late",
+             "    echo clk_dly_ps_$&cycle = $&clk_dly_ps",
+             "    echo dly_sae_ps_$&cycle = $&dly_sae_ps",
+             "  end",
              "  * Q starts in either state, so the first cycle may not flip it",
-             "  if cycle gt 0",
+             "  if cycle gt 0 and q0_t gt sae_t and q0_t lt late",
              "    echo sae_q_ps_$&cycle = $&sae_q_ps",
              "  end",
              "  let cycle = cycle + 1",
@@ -636,11 +652,7 @@ def model_wordline_deck():
              "",
              "* stored checkerboard",
              "* Every cell starts from a set state, because a symmetric cell can sit at VDD/2 and draw crowbar current."]
-    for row in range(16):
-        for column in range(16):
-            bit = (CHECKER[row % 2] >> column) & 1
-            cell = f"xarray.xr{row}_xc{column}"
-            lines.append(f".ic v({cell}_q)={{{bit}*vdd}} v({cell}_qb)={{{1 - bit}*vdd}}")
+    lines += checkerboard_ic("xarray")
     lines += ["",
               ".options klu",
               "",
@@ -650,22 +662,30 @@ def model_wordline_deck():
               f"tran 5p {first + 3:g}n 0 20p",
               "let vh = v(vdd)[0] / 2",
               "",
+              "let clk_t = 0",
+              "let wl_t = 0",
               "meas tran clk_t when v(clk)=$&vh rise=1",
               "meas tran wl_t when v(wl0)=$&vh rise=1 td=$&clk_t",
               "let wordline_ps = (wl_t - clk_t) * 1e12",
-              "echo wordline_ps = $&wordline_ps",
+              "if clk_t gt 0 and wl_t gt clk_t",
+              "  echo wordline_ps = $&wordline_ps",
+              "end",
               "",
               "* time each split level on the replica's bitlines and on its sense nodes",
               "let bitline_split = v(rblb) - v(rbl)",
               "let sense_split = v(xsar.sr) - v(xsar.sl)",
               f"foreach level {levels}",
               "  let volts = $level / 1000",
+              "  let bitline_t = 0",
+              "  let sense_t = 0",
               "  meas tran bitline_t when bitline_split=$&volts rise=1 td=$&clk_t",
               "  meas tran sense_t when sense_split=$&volts rise=1 td=$&clk_t",
               "  let bitline_ps = (bitline_t - clk_t) * 1e12",
               "  let sense_ps = (sense_t - clk_t) * 1e12",
-              "  echo bitline_ps_$level = $&bitline_ps",
-              "  echo sense_ps_$level = $&sense_ps",
+              "  if bitline_t gt clk_t and sense_t gt clk_t",
+              "    echo bitline_ps_$level = $&bitline_ps",
+              "    echo sense_ps_$level = $&sense_ps",
+              "  end",
               "end",
               ".endc",
               ".end"]

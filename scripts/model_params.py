@@ -100,6 +100,12 @@ def parameters(sae, wordline, cell, skew, qcrit):
     sae_q = series(sae, "sae_q_ps", range(1, CODES))
     bitline_ps = dict(zip(LEVELS_MV, series(wordline, "bitline_ps", LEVELS_MV)))
     sense_ps = dict(zip(LEVELS_MV, series(wordline, "sense_ps", LEVELS_MV)))
+    for name, times in (("bitline", bitline_ps), ("sense-node", sense_ps)):
+        ordered = [times[level] for level in LEVELS_MV]
+        if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
+            raise ParameterError(f"the {name} split does not reach its levels in order: {ordered}")
+    if min(dly_sae) <= 0 or min(sae_q) <= 0:
+        raise ParameterError("a sense-enable or output delay is not positive")
     for name, deck in (("wordline_ps", wordline), ("cell_current_ua", cell), ("skew_mv", skew), ("qcrit_fc", qcrit)):
         if name not in deck:
             raise ParameterError(f"missing figure: {name}")

@@ -91,6 +91,13 @@ class Parameters(unittest.TestCase):
         with self.assertRaises(ParameterError):
             model_params.parameters(*block_figures(skew_mv=-150.0))
 
+    def test_stale_level_fails(self):
+        # a failed meas that kept the previous level's time
+        sae, wordline, cell, skew, qcrit = block_figures()
+        wordline["sense_ps_250"] = wordline["sense_ps_200"]
+        with self.assertRaises(ParameterError):
+            model_params.parameters(sae, wordline, cell, skew, qcrit)
+
     def test_missing_figure_fails(self):
         sae, wordline, cell, skew, qcrit = block_figures()
         del wordline["sense_ps_200"]

@@ -35,10 +35,10 @@ Every figure below was printed by `.ci/run` (`make test`) on a clean clone of co
 | Bitline split at SAE, worst column, 1.45 V, -40 and 85 C | at least 100 mV | 453.9, 357.0 mV | 440.8, 380.6 mV | 484.4, 407.1 mV | 548.4, 464.1 mV | 362.2, 311.6 mV |
 | Split on the sense nodes, worst data amplifier, -40 and 85 C | none | 226.7, 227.9 mV | 212.9, 253.4 mV | 242.9, 264.3 mV | 199.3, 267.6 mV | 211.8, 221.5 mV |
 | Hold leakage, clock stopped (stretch) | at most 1 uA at ff | | | 8.71 uA, missed | | |
-| Model access against the transistors (model_access) | within 15% at tt | 1.175% | | | | |
-| Model lock code (model_lock_code, the project's) | 2 to 12 | 9 | 6 | 10 | 6 | 8 |
-| Logic testbench failures (logic_bench) | 0 | 0 | | | | |
-| Routed calibration logic, setup and hold slack, violations | at least 0 ns, 0 | 0.2519 ns (ss_n40C_1v44), 0.1705 ns (ff_n40C_1v95), 0 | | | | |
+| Model access against the transistors (model_access; model against extracted) | within 15% at tt | 1.175% | | | | |
+| Model lock code (model_lock_code, the project's; model) | 2 to 12 | 9 | 6 | 10 | 6 | 8 |
+| Logic testbench failures (logic_bench; model and RTL in Icarus) | 0 | 0 | | | | |
+| Routed calibration logic, setup and hold slack, violations (routed netlist) | at least 0 ns, 0 | 0.2519 ns (ss_n40C_1v44), 0.1705 ns (ff_n40C_1v95), 0 | | | | |
 
 The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The critical charge, ratio, read SNM, offset, skew, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and, for the drawn cells, in the sections below. All four planted faults were caught (785 s for the faults check of `signoff/palcap.toml` and 5 s for that of `signoff/palcap_array.toml`).
 

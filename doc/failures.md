@@ -91,3 +91,6 @@ After the cell was drawn, `make capcompare` swapped the rail variant's schematic
 
 ## Calibration logic's OK budget at the slow corner
 The first flow constrained OK at 8 ns after the rising edge, the read access limit. The falling-edge flip-flops then had 2 ns, less than one OR gate and the flip-flop's setup at ss_n40C_1v44, and the flow left -0.75 ns of setup slack. OK is now budgeted at 6 ns, over twice the slowest replica read (2.7 ns at ss).
+
+## Lock-code plot stopped by repeated meas lines
+`scripts/plots.py lock` first failed on CI's macro logs, because the macro deck's meas in a loop prints `wl_level` once a cycle with slightly different values, and the plot's reader refused any name printed twice. A name printed with two values now fails only where it is read, as in the model bench's reader.

@@ -6,7 +6,7 @@ vvdd vdd 0 {vdd}
 vvdrv vdrv 0 {vdd}
 
 * clock, one cycle for each code
-vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n 16)
+vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 9.9n 20n 16)
 xdrv_clk clk_src clk vdrv 0 palcap_buf
 * the input latches load the clock as in the core
 xlatch0 vss clk latch0 vdd vss palcap_latch
@@ -34,13 +34,13 @@ xlatch21 vss clk latch21 vdd vss palcap_latch
 vss vss 0 0
 
 * code steps by one each cycle, in the middle of the low phase
-vc0 c0s 0 pulse(0 {vdd} 12.5n 100p 100p 9.9n 20n)
+vc0 c0s 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 xc0buf c0s code0 vdrv 0 palcap_buf
-vc1 c1s 0 pulse(0 {vdd} 22.5n 100p 100p 19.9n 40n)
+vc1 c1s 0 pulse(0 {vdd} 40n 100p 100p 39.9n 80n)
 xc1buf c1s code1 vdrv 0 palcap_buf
-vc2 c2s 0 pulse(0 {vdd} 42.5n 100p 100p 39.9n 80n)
+vc2 c2s 0 pulse(0 {vdd} 80n 100p 100p 79.9n 160n)
 xc2buf c2s code2 vdrv 0 palcap_buf
-vc3 c3s 0 pulse(0 {vdd} 82.5n 100p 100p 79.9n 160n)
+vc3 c3s 0 pulse(0 {vdd} 160n 100p 100p 159.9n 320n)
 xc3buf c3s code3 vdrv 0 palcap_buf
 
 * forced read, as in calibration
@@ -111,7 +111,7 @@ cwen wen_i 0 40f
 * 10 kohm sources settle each bitline within 0.2 ns, before the earliest SAE.
 * The step ceiling of 20 ps keeps each delay within a few ps; 100 ps moved them by up to 30 ps.
 vcm cm 0 {vdd-0.05}
-vsplit cm blsrc pulse(-0.1 0.1 12.5n 100p 100p 9.9n 20n)
+vsplit cm blsrc pulse(-0.1 0.1 20n 100p 100p 19.9n 40n)
 esplit blbsrc cm cm blsrc 1
 rbl0 blsrc bl0 10k
 rblb0 blbsrc blb0 10k
@@ -223,7 +223,7 @@ cok ok 0 10f
 
 .control
 save v(vdd) v(clk) v(dly) v(sae) v(q0)
-tran 5p 165n 0 20p
+tran 5p 325n 0 20p
 let vh = v(vdd)[0] / 2
 
 * time each cycle's edges
@@ -242,8 +242,8 @@ while cycle lt 16
   let clk_dly_ps = (dly_t - clk_t) * 1e12
   let dly_sae_ps = (sae_t - dly_t) * 1e12
   let sae_q_ps = (q0_t - sae_t) * 1e12
-  * only edges inside this cycle's high phase count
-  let late = clk_t + 5e-9
+  * only edges inside this cycle's high phase count, since SAE falls with CLK
+  let late = clk_t + 10e-9
   if clk_t gt 0 and dly_t gt clk_t and sae_t gt dly_t and sae_t lt late
     echo clk_dly_ps_$&cycle = $&clk_dly_ps
     echo dly_sae_ps_$&cycle = $&dly_sae_ps

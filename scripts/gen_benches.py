@@ -522,9 +522,10 @@ def model_code_sources(period, first):
 def model_sae_deck():
     """Clock to DLY at every code, DLY to SAE into 17 amplifiers, and SAE to Q at 20 fF."""
     cycles = 16
-    # Every edge of the path settles within 2 ns, so a 10 ns cycle halves the run,
-    # and the operating point settles the circuit, so the first edge comes early.
-    period = PERIOD_NS / 2
+    # The deck runs the macro's own clock: SAE is gated by CLK, so the high phase is the window
+    # in which a slow code can still fire, and a shorter cycle would cut off the slow codes.
+    # The operating point settles the circuit, so the first edge comes early.
+    period = PERIOD_NS
     first = 5.0
     half = MODEL_SPLIT_MV / 2000
     lines = ["PALCAP model deck, clock to sense enable and output",
@@ -595,7 +596,7 @@ def model_sae_deck():
              "  let clk_dly_ps = (dly_t - clk_t) * 1e12",
              "  let dly_sae_ps = (sae_t - dly_t) * 1e12",
              "  let sae_q_ps = (q0_t - sae_t) * 1e12",
-             "  * only edges inside this cycle's high phase count",
+             "  * only edges inside this cycle's high phase count, since SAE falls with CLK",
              f"  let late = clk_t + {period / 2:g}e-9",
              "  if clk_t gt 0 and dly_t gt clk_t and sae_t gt dly_t and sae_t lt late",
              "    echo clk_dly_ps_$&cycle = $&clk_dly_ps",

@@ -94,3 +94,6 @@ The first flow constrained OK at 8 ns after the rising edge, the read access lim
 
 ## Lock-code plot stopped by repeated meas lines
 `scripts/plots.py lock` first failed on CI's macro logs, because the macro deck's meas in a loop prints `wl_level` once a cycle with slightly different values, and the plot's reader refused any name printed twice. A name printed with two values now fails only where it is read, as in the model bench's reader.
+
+## Model deck's window that cut off a slow delay line
+The model's clock-to-SAE deck first ran a 10 ns cycle, half the macro's, to halve its run, and counted an edge only inside that cycle's 5 ns high phase. With the planted fault delay_input_long the delay line fires later than that at ss, sf and fs, and SAE, which falls with CLK, never rose, so the bench printed no figure and the fault check found no value instead of a missed lock code (`.ci/run` at commit 511176c). The deck now runs the macro's own 20 ns cycle, so its window is the macro's high phase; the faulted line then gave code 1 at ss, sf and fs in `signoff sim` runs of the model bench.

@@ -5,6 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from generated import write_or_check
+
 PERIOD_NS = 20.0
 
 # wordline codes of the per-cycle check, beside rows 0 to 15
@@ -783,7 +785,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true", help="fail if a committed deck differs from what this script writes")
     args = parser.parse_args()
-    stale = []
     outputs = [("macro.sp", macro_deck), ("split.sp", split_deck), ("leak.sp", leak_deck),
                ("palcap_macro_stim.sv", lambda: stimulus("macro", *macro_schedule(), 19)),
                ("palcap_split_stim.sv", lambda: stimulus("split", *split_schedule(), 9)),
@@ -793,19 +794,9 @@ def main():
                ("palcap_model_reference_stim.sv", lambda: stimulus("model_reference", *reference_schedule(), 19, progress=True)),
                ("model_sae.sp", model_sae_deck), ("model_wordline.sp", model_wordline_deck),
                ("model_cell.sp", model_cell_deck), ("model_skew.sp", model_skew_deck)]
-    for name, deck in outputs:
-        text = "\n".join(deck()).replace("{1*vdd}", "{vdd}").replace("{0*vdd}", "0") + "\n"
-        path = ROOT / "benches" / name
-        if args.check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(str(path.relative_to(ROOT)))
-            print(f"checked {path.relative_to(ROOT)}")
-        else:
-            path.write_text(text)
-            print(f"wrote {path.relative_to(ROOT)}")
-    if stale:
-        sys.exit(f"out of date, rerun scripts/gen_benches.py: {', '.join(stale)}")
-
+    files = [(ROOT / "benches" / name, "\n".join(deck()).replace("{1*vdd}", "{vdd}").replace("{0*vdd}", "0") + "\n")
+             for name, deck in outputs]
+    write_or_check(ROOT, files, args.check, "scripts/gen_benches.py")
 
 if __name__ == "__main__":
     main()

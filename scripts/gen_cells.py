@@ -5,6 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from generated import write_or_check
+
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "scripts/gen_cells.py"
 
@@ -169,20 +171,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true", help="fail if a committed cell differs from what this script writes")
     args = parser.parse_args()
-    stale = []
-    for name, cell in (("palcap_delay", delay_lines), ("palcap_decoder", decoder_lines)):
-        text = "\n".join(cell()) + "\n"
-        path = ROOT / "cells" / f"{name}.spice"
-        if args.check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(str(path.relative_to(ROOT)))
-            print(f"checked {path.relative_to(ROOT)}")
-        else:
-            path.write_text(text)
-            print(f"wrote {path.relative_to(ROOT)}")
-    if stale:
-        sys.exit(f"out of date, rerun {GENERATOR}: {', '.join(stale)}")
-
+    files = [(ROOT / "cells" / f"{name}.spice", "\n".join(cell()) + "\n")
+             for name, cell in (("palcap_delay", delay_lines), ("palcap_decoder", decoder_lines))]
+    write_or_check(ROOT, files, args.check, GENERATOR)
 
 if __name__ == "__main__":
     main()

@@ -64,7 +64,7 @@ echo "logic_bench: palcap_logic_tb failed $logic_failures of $logic_cases cases"
 # Calibration logic on its own
 # The bench ends with $fatal when a case fails, so a non-zero status with
 # failed cases counts them, and one without any is a crash.
-compile palcap_cal_tb palcap_cal_tb "$root/rtl/palcap_cal.sv" "$root/tests/palcap_cal_tb.sv"
+compile palcap_cal_tb palcap_cal_tb -I "$root/tests" "$root/rtl/palcap_cal.sv" "$root/tests/palcap_cal_tb.sv"
 run palcap_cal_tb
 summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$work/palcap_cal_tb.log" | tail -n 1) \
   || fail "palcap_cal_tb printed no summary line, see $work/palcap_cal_tb.log"

@@ -4,54 +4,13 @@
 
 module palcap_cal_reset_tb;
 
-  localparam real PERIOD = 20.0;
-  localparam real SENSE_DELAY = 3.0;
-  localparam int NEVER = 16;
-  localparam int EDGE_LIMIT = 40;
+  `include "palcap_cal_harness.svh"
 
   // The netlist's registers switch 1 ns after their edge (UNIT_DELAY), so
   // checks wait 2 ns after a falling edge.
   localparam real SETTLE = 2.0;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       ok = 1'bx;
-  logic [3:0] code;
-  logic       cal, ready, fail;
-
-  int pass_code = NEVER;
-  int passed = 0;
-  int failed = 0;
-  int errors = 0;
   int unknowns = 0;
-  bit watch = 1'b0;
-
-  palcap_cal dut (
-    .clk(clk), .rst_n(rst_n), .ok(ok),
-    .code(code), .cal(cal), .ready(ready), .fail(fail)
-  );
-
-  // Clock, high phase is the access
-  always #(PERIOD / 2) clk = !clk;
-
-  // Replica model
-  // A forced read at each rising edge while cal is high latches the result
-  // one sense delay later. It holds until the next read, and starts unknown.
-  always @(posedge clk) begin
-    if (cal === 1'b1) ok <= #(SENSE_DELAY) (code >= pass_code);
-  end
-
-  // Record errors
-  task automatic error(input string message);
-    errors++;
-    if (errors <= 5) $display("  error at %0.3f ns: %s", $realtime, message);
-  endtask
-
-  // Flag any x or z output
-  // Icarus gives $isunknown of a concatenation as 1, so use a reduction.
-  function automatic bit outputs_unknown();
-    return (^{code, cal, ready, fail}) === 1'bx;
-  endfunction
 
   task automatic unknown_seen();
     unknowns++;
@@ -78,18 +37,6 @@ module palcap_cal_reset_tb;
     $display("FAIL watchdog: the test did not finish");
     $fatal(1, "watchdog");
   end
-
-  // Close a case
-  task automatic finish_case(input string name);
-    if (errors == 0) begin
-      passed++;
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s (%0d errors)", name, errors);
-    end
-    errors = 0;
-  endtask
 
   // Check that every output is cleared
   task automatic check_cleared(input string where);

@@ -19,7 +19,7 @@ command -v vvp >/dev/null || fail "vvp not found"
 mkdir -p "$work"
 rm -f "$work/palcap_cal_tb.vvp" "$work/palcap_cal_tb.log"
 echo "run_cal_tb: compiling"
-iverilog -g2012 -Wall -s palcap_cal_tb -o "$work/palcap_cal_tb.vvp" \
+iverilog -g2012 -Wall -I "$root/tests" -s palcap_cal_tb -o "$work/palcap_cal_tb.vvp" \
   "$root/rtl/palcap_cal.sv" "$root/tests/palcap_cal_tb.sv"
 
 # Run it, keeping its exit status

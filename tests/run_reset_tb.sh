@@ -48,7 +48,7 @@ fi
 mkdir -p "$work"
 rm -f "$work/reset_tb.vvp" "$work/reset_tb.log" "$work/iverilog.log"
 echo "run_reset_tb: compiling the $view view from $design"
-iverilog -g2012 "${defines[@]}" -s palcap_cal_reset_tb -o "$work/reset_tb.vvp" \
+iverilog -g2012 -I "$root/tests" "${defines[@]}" -s palcap_cal_reset_tb -o "$work/reset_tb.vvp" \
   "${sources[@]}" "$design" "$root/tests/palcap_cal_reset_tb.sv" >"$work/iverilog.log" 2>&1 \
   || { cat "$work/iverilog.log" >&2; fail "iverilog failed"; }
 if grep -qi "error" "$work/iverilog.log"; then

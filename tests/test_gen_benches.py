@@ -141,7 +141,8 @@ class Decks(unittest.TestCase):
             (copy / "scripts").mkdir()
             (copy / "benches").mkdir()
             (copy / "cells").mkdir()
-            (copy / "scripts/gen_benches.py").write_text((ROOT / "scripts/gen_benches.py").read_text())
+            for script in ("scripts/gen_benches.py", "scripts/generated.py"):
+                (copy / script).write_text((ROOT / script).read_text())
             # the wordline deck takes the core's instances from its netlist
             (copy / "cells/palcap_core.spice").write_text((ROOT / "cells/palcap_core.spice").read_text())
             subprocess.run([sys.executable, str(copy / "scripts/gen_benches.py")], check=True, capture_output=True)

@@ -17,7 +17,8 @@ def written_copy(folder):
     copy = Path(folder)
     (copy / "scripts").mkdir()
     (copy / "cells").mkdir()
-    (copy / SCRIPT).write_text((ROOT / SCRIPT).read_text())
+    for script in (SCRIPT, "scripts/generated.py"):
+        (copy / script).write_text((ROOT / script).read_text())
     subprocess.run([sys.executable, str(copy / SCRIPT)], check=True, capture_output=True)
     return copy
 

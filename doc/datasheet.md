@@ -104,57 +104,57 @@ The model bench (`scripts/model_bench.py`, the command bench `model`) runs these
 
 ### Model sweep
 
-`make sweep` runs the model bench at each process corner over three supplies and three temperatures (`scripts/sweep.sh`, corners in `tests/sweep.toml`), each point with its own block decks and without the whole-macro reference, and `scripts/sweep_table.py` writes the table. The run below is `make sweep` at commit a86f474, 45 points with 5 jobs. Every point ran, none locked with FAIL, and each upset check was met. The last column is the smallest strike of a 5 fC grid from 5 to 200 fC that flipped a stored bit.
+`make sweep` runs the model bench at each process corner over three supplies and three temperatures (`scripts/sweep.sh`, corners in `tests/sweep.toml`), each point with its own block decks and without the whole-macro reference, and `scripts/sweep_table.py` writes the table. The run below is `make sweep` at commit c8fd054, 45 points with 7 jobs. Every point ran, none locked with FAIL, and each upset check was met. The last column is the smallest strike of a 5 fC grid from 5 to 200 fC that flipped a stored bit.
 
 | Process | VDD (V) | Temp (C) | Lock code | FAIL | Access (ns) | Step (ps) | Skew (mV) | Qcrit (fC) | First upset on a 5 fC grid (fC) | Upset check |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.45 | -40 | 6 | 0 | 2.126 | 70.6 | 143.9 | 52.0 | 55 | met |
-| tt | 1.45 | 27 | 7 | 0 | 2.037 | 67.1 | 155.4 | 51.1 | 55 | met |
-| tt | 1.45 | 85 | 8 | 0 | 2.027 | 65.5 | 175.5 | 50.1 | 55 | met |
+| tt | 1.45 | 27 | 7 | 0 | 2.038 | 67.1 | 155.4 | 51.1 | 55 | met |
+| tt | 1.45 | 85 | 8 | 0 | 2.028 | 65.5 | 175.5 | 50.1 | 55 | met |
 | tt | 1.8 | -40 | 8 | 0 | 1.285 | 42.2 | 194.3 | 65.9 | 70 | met |
 | tt | 1.8 | 27 | 9 | 0 | 1.343 | 43.4 | 219.5 | 65.0 | 65 | met |
-| tt | 1.8 | 85 | 9 | 0 | 1.367 | 44.5 | 242.0 | 63.7 | 65 | met |
+| tt | 1.8 | 85 | 9 | 0 | 1.368 | 44.5 | 242.0 | 63.7 | 65 | met |
 | tt | 1.95 | -40 | 8 | 0 | 1.092 | 36.7 | 222.3 | 71.6 | 75 | met |
 | tt | 1.95 | 27 | 9 | 0 | 1.170 | 38.3 | 256.8 | 70.8 | 75 | met |
-| tt | 1.95 | 85 | 10 | 0 | 1.246 | 39.7 | 273.0 | 69.5 | 70 | met |
-| ss | 1.45 | -40 | 6 | 0 | 2.720 | 87.5 | 142.2 | 57.6 | 60 | met |
+| tt | 1.95 | 85 | 10 | 0 | 1.246 | 39.8 | 273.0 | 69.5 | 70 | met |
+| ss | 1.45 | -40 | 6 | 0 | 2.721 | 87.5 | 142.2 | 57.6 | 60 | met |
 | ss | 1.45 | 27 | 6 | 0 | 2.469 | 81.6 | 148.9 | 56.1 | 60 | met |
-| ss | 1.45 | 85 | 7 | 0 | 2.417 | 79.4 | 165.3 | 54.7 | 55 | met |
+| ss | 1.45 | 85 | 7 | 0 | 2.418 | 79.4 | 165.3 | 54.7 | 55 | met |
 | ss | 1.8 | -40 | 7 | 0 | 1.494 | 50.4 | 189.4 | 73.5 | 75 | met |
 | ss | 1.8 | 27 | 8 | 0 | 1.566 | 51.7 | 215.8 | 71.5 | 75 | met |
 | ss | 1.8 | 85 | 9 | 0 | 1.637 | 52.5 | 234.2 | 69.7 | 70 | met |
 | ss | 1.95 | -40 | 8 | 0 | 1.300 | 42.8 | 211.3 | 80.3 | 85 | met |
 | ss | 1.95 | 27 | 9 | 0 | 1.389 | 44.7 | 243.7 | 78.0 | 80 | met |
 | ss | 1.95 | 85 | 9 | 0 | 1.428 | 46.2 | 259.5 | 76.1 | 80 | met |
-| ff | 1.45 | -40 | 7 | 0 | 1.761 | 59.6 | 143.5 | 46.1 | 50 | met |
-| ff | 1.45 | 27 | 8 | 0 | 1.721 | 56.1 | 165.9 | 46.2 | 50 | met |
-| ff | 1.45 | 85 | 8 | 0 | 1.681 | 55.2 | 183.9 | 45.7 | 50 | met |
+| ff | 1.45 | -40 | 7 | 0 | 1.762 | 59.6 | 143.5 | 46.1 | 50 | met |
+| ff | 1.45 | 27 | 8 | 0 | 1.722 | 56.1 | 165.9 | 46.2 | 50 | met |
+| ff | 1.45 | 85 | 8 | 0 | 1.682 | 55.2 | 183.9 | 45.7 | 50 | met |
 | ff | 1.8 | -40 | 8 | 0 | 1.095 | 37.2 | 200.4 | 58.5 | 60 | met |
-| ff | 1.8 | 27 | 9 | 0 | 1.152 | 38.3 | 232.2 | 58.3 | 60 | met |
-| ff | 1.8 | 85 | 9 | 0 | 1.171 | 38.9 | 254.5 | 58.0 | 60 | met |
-| ff | 1.95 | -40 | 9 | 0 | 0.965 | 32.3 | 234.3 | 63.7 | 65 | met |
+| ff | 1.8 | 27 | 9 | 0 | 1.153 | 38.5 | 232.2 | 58.3 | 60 | met |
+| ff | 1.8 | 85 | 9 | 0 | 1.172 | 38.9 | 254.5 | 58.0 | 60 | met |
+| ff | 1.95 | -40 | 9 | 0 | 0.966 | 32.3 | 234.3 | 63.7 | 65 | met |
 | ff | 1.95 | 27 | 9 | 0 | 1.006 | 33.5 | 257.1 | 63.3 | 65 | met |
-| ff | 1.95 | 85 | 10 | 0 | 1.075 | 34.9 | 277.5 | 63.0 | 65 | met |
-| sf | 1.45 | -40 | 6 | 0 | 2.269 | 75.8 | 148.3 | 55.4 | 60 | met |
+| ff | 1.95 | 85 | 10 | 0 | 1.076 | 34.9 | 277.5 | 63.0 | 65 | met |
+| sf | 1.45 | -40 | 6 | 0 | 2.270 | 75.8 | 148.3 | 55.4 | 60 | met |
 | sf | 1.45 | 27 | 7 | 0 | 2.046 | 68.5 | 159.8 | 54.6 | 55 | met |
-| sf | 1.45 | 85 | 8 | 0 | 1.976 | 65.2 | 178.7 | 53.8 | 55 | met |
+| sf | 1.45 | 85 | 8 | 0 | 1.977 | 65.2 | 178.7 | 53.8 | 55 | met |
 | sf | 1.8 | -40 | 8 | 0 | 1.266 | 43.1 | 207.0 | 71.0 | 75 | met |
-| sf | 1.8 | 27 | 9 | 0 | 1.312 | 43.4 | 227.5 | 69.9 | 70 | met |
-| sf | 1.8 | 85 | 9 | 0 | 1.321 | 44.0 | 245.0 | 68.7 | 70 | met |
+| sf | 1.8 | 27 | 9 | 0 | 1.313 | 43.4 | 227.5 | 69.9 | 70 | met |
+| sf | 1.8 | 85 | 9 | 0 | 1.322 | 44.0 | 245.0 | 68.7 | 70 | met |
 | sf | 1.95 | -40 | 8 | 0 | 1.090 | 37.9 | 218.7 | 77.5 | 80 | met |
-| sf | 1.95 | 27 | 9 | 0 | 1.151 | 38.8 | 247.0 | 76.4 | 80 | met |
-| sf | 1.95 | 85 | 10 | 0 | 1.205 | 39.1 | 272.9 | 75.1 | 80 | met |
+| sf | 1.95 | 27 | 9 | 0 | 1.152 | 38.8 | 247.0 | 76.4 | 80 | met |
+| sf | 1.95 | 85 | 10 | 0 | 1.206 | 39.1 | 272.9 | 75.1 | 80 | met |
 | fs | 1.45 | -40 | 6 | 0 | 2.077 | 69.1 | 137.2 | 48.9 | 50 | met |
-| fs | 1.45 | 27 | 7 | 0 | 2.077 | 68.0 | 151.6 | 47.9 | 50 | met |
-| fs | 1.45 | 85 | 8 | 0 | 2.109 | 67.4 | 169.9 | 46.8 | 50 | met |
+| fs | 1.45 | 27 | 7 | 0 | 2.078 | 68.0 | 151.6 | 47.9 | 50 | met |
+| fs | 1.45 | 85 | 8 | 0 | 2.110 | 67.4 | 169.9 | 46.8 | 50 | met |
 | fs | 1.8 | -40 | 8 | 0 | 1.298 | 41.8 | 198.1 | 61.1 | 65 | met |
-| fs | 1.8 | 27 | 9 | 0 | 1.386 | 43.9 | 219.8 | 60.4 | 65 | met |
+| fs | 1.8 | 27 | 9 | 0 | 1.387 | 43.9 | 219.8 | 60.4 | 65 | met |
 | fs | 1.8 | 85 | 9 | 0 | 1.424 | 45.4 | 235.1 | 59.2 | 60 | met |
 | fs | 1.95 | -40 | 8 | 0 | 1.109 | 36.5 | 220.7 | 66.2 | 70 | met |
 | fs | 1.95 | 27 | 9 | 0 | 1.214 | 39.2 | 238.8 | 65.5 | 70 | met |
-| fs | 1.95 | 85 | 9 | 0 | 1.263 | 40.7 | 261.2 | 64.4 | 65 | met |
+| fs | 1.95 | 85 | 9 | 0 | 1.264 | 40.7 | 261.2 | 64.4 | 65 | met |
 
-Slowest access: 2.720 ns at ss, 1.45 V, -40 C. Lock codes from 6 (tt, 1.45 V, -40 C) to 10 (tt, 1.95 V, 85 C). Points that gave no figure: 0 of 45.
+Slowest access: 2.721 ns at ss, 1.45 V, -40 C. Lock codes from 6 (tt, 1.45 V, -40 C) to 10 (tt, 1.95 V, 85 C). Points that gave no figure: 0 of 45.
 
 At the lock's own corners the model agrees with the transistors of the macro bench to within one code and 2%. Both columns are from `.ci/run` at commit e963cfe, and the model's figures match the sweep's points at the same conditions:
 

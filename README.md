@@ -23,7 +23,7 @@ PALCAP is a 16-word by 16-bit radiation-tolerant SRAM macro on SKY130 for a spac
 
 ## Results
 
-Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit e963cfe, with the extracted array and cells and the schematic periphery. That run ended in SIGNOFF PASS for both `signoff/palcap.toml` and `signoff/palcap_array.toml`, and all four planted faults were caught. It took 65.9 min of wall time and 352.9 min of CPU on 8 cores, over the targets of 60 and 180 min, which `signoff/pending` records. The whole table is left in `build/signoff/palcap/spec/table.md`. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure of the specification with its source, whether it was taken before or after calibration, and its run, together with the timed model, its sweep and the plots.
+Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit 90eb212, with the extracted array and cells and the schematic periphery. That run ended in SIGNOFF PASS for both `signoff/palcap.toml` and `signoff/palcap_array.toml`, and all four planted faults were caught. It took 55.6 min of wall time and 307.9 min of CPU on 8 cores, against targets of 60 and 180 min; the CPU target is missed, and the wall time has been over 60 min in earlier runs, as `signoff/pending` records. The whole table is left in `build/signoff/palcap/spec/table.md`. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure of the specification with its source, whether it was taken before or after calibration, and its run, together with the timed model, its sweep and the plots.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ The macro runs after the change gave the strict run's lock code and calibration 
 
 The change cuts a macro run by about a quarter and a split run by half, which is short of the targets. A macro run with the extracted array took 36.8 min of CPU at tt and 37.5 min at ss with only two runs on the machine (`signoff sim` at commit b85eaec, 42,160 and 42,995 time points), so the macro bench misses its 15-minute budget by more than a factor of 2 whether the machine is loaded or not. Matrix loading took 68% of that time, factoring 15% and truncation-error checks 5%, and 27% of the time points were rejected. The whole of `make test` took 47.5 min of wall time and 291.5 min of CPU on 8 cores at commit 81836ed, against targets of 60 and 180 min.
 
-The model bench, the logic testbench, the flow and two more faults came with commit e963cfe, whose `make test` took 65.9 min of wall time and 352.9 min of CPU. In that run the specification's rows took 52.5 min and the faults check 13.1 min. The model bench ran its block decks in about 4 min a corner under load, and at tt its whole-macro reference as well (14 min in all), and signoff started it only once the first macro run had ended, 36 min into the rows, so it finished last. The faults check reruns the model bench at all five corners for delay_input_long, again with the reference at tt, and the logic testbench for cal_margin_dropped. The macro bench's budget, the CPU time and the wall time of `make test` stand in `signoff/pending` with their figures.
+The model bench, the logic testbench, the flow and two more faults came with commit e963cfe, whose `make test` took 65.9 min of wall time and 352.9 min of CPU. In that run the specification's rows took 52.5 min and the faults check 13.1 min. The model bench ran its block decks in about 4 min a corner under load, and at tt its whole-macro reference as well (14 min in all), and signoff started it only once the first macro run had ended, 36 min into the rows, so it finished last. The faults check reruns the model bench at all five corners for delay_input_long, again with the reference at tt, and the logic testbench for cal_margin_dropped. The `make test` of commit 90eb212, whose circuits and benches differ from e963cfe's only in the model's clock-to-SAE deck (now on the macro's 20 ns cycle), took 55.6 min of wall time and 307.9 min of CPU, with 44.3 min of rows and 11.2 min of faults, and printed the same figures as e963cfe's run except the model's access at ss, ff, sf and fs, which moved by 1 ps. The project's CI at commit 511176c took 67.3 min and 378.6 min, so the wall time sits close to its target and follows the machine's load. The macro bench's budget, the CPU time and the wall time of `make test` stand in `signoff/pending` with their figures.
 
 ### Replica path
 
@@ -184,7 +184,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, where
 
 The offset bench searches the replica skew over both signs, so the swapped latch prints a figure of its own instead of no value. On a copy with the patch, `signoff sim signoff/palcap.toml offset --corner tt --at vdd=1.45 --samples 3` printed skews from -166.5 to -159.4 mV, each under the row's 120 mV. A missing plate would still leave a critical charge far above 12 fC, so the layout fault is aimed at LVS, which finds the floating top plate. Both were caught by `.ci/run` at commit 81836ed (27 s and 3 s for the fault checks).
 
-The model takes its parameters from the same blocks as the transistors, so a faulted block would leave model_access met. The delay-line fault instead moves code 0 of the delay line to about 1.5 ns after CLK, after the replica has split, so the model locks code 1, under the project's row model_lock_code (a run of `scripts/model_bench.py` at tt on a netlist with the patch's change, outside signoff). On a copy with the margin fault, the logic testbench reported 36 failed cases. All four faults were caught by `.ci/run` at commit e963cfe.
+The model takes its parameters from the same blocks as the transistors, so a faulted block would leave model_access met. The delay-line fault instead moves code 0 of the delay line to about 1.5 ns after CLK, after the replica has split, so the model locks code 1, under the project's row model_lock_code. In `.ci/run` at commit 90eb212 the faulted copy's model locked code 1 at all five corners, and its whole-macro reference at tt locked code 1 as well, with model_access still met at 1.558%. On a copy with the margin fault, the logic testbench reported 36 failed cases. All four faults were caught by `.ci/run` at commit 90eb212.
 
 ## Commands
 

@@ -47,7 +47,7 @@ While READY is low the state machine holds CAL high, which forces a read of the 
 | sf | sf | 1.45 V | -40 C | 7 | 9 |
 | fs | fs | 1.45 V | 85 C | 8 | 10 |
 
-The lock codes and cycles were printed by the macro bench in `.ci/run` at commit e963cfe (and the same at 81836ed), with the extracted array and cells and the schematic periphery. The ss and sf corners take high resistance and capacitance, the ff and fs corners low.
+The lock codes and cycles were printed by the macro bench in `.ci/run` at commit 90eb212 (and the same at e963cfe and 81836ed), with the extracted array and cells and the schematic periphery. The ss and sf corners take high resistance and capacitance, the ff and fs corners low.
 
 ### Calibration logic
 
@@ -85,7 +85,7 @@ The logic then locks the first passing code plus one, or 15 with FAIL. A strike 
 | t_offset, CLK to DLY at code 0 | `benches/model_sae.sp`: least-squares line through all 16 codes | 408.6 ps |
 | t_step | as above | 43.40 ps |
 | t_dly_sae, into 17 amplifiers | as above, mean of 16 codes | 205.0 ps |
-| t_sae_q, at 20 fF | as above, slower Q edge | 338.6 ps |
+| t_sae_q, at 20 fF | as above, slower Q edge | 339.1 ps |
 | t_wordline, CLK to the wordline at the replica column | `benches/model_wordline.sp` (latches, control, decoder, extracted array, replica column) | 705.6 ps |
 | I_cell, replica column with its bitline 150 mV down | `benches/model_cell.sp` | 79.22 uA |
 | C_bl, I_cell over the split's slope from 50 to 250 mV | `benches/model_wordline.sp` | 43.10 fF |
@@ -93,7 +93,7 @@ The logic then locks the first passing code plus one, or 15 with FAIL. A strike 
 | skew of the replica amplifier | `benches/model_skew.sp` | 219.5 mV |
 | critical charge of the extracted cell | `benches/qcrit.sp` at the corner's own supply and temperature | 64.96 fC |
 
-The model bench (`scripts/model_bench.py`, the command bench `model`) runs these decks through signoff's header and netlist, runs the model in Icarus, and at tt runs a short whole-macro reference (`benches/model_reference.sp`: calibration, two writes and four timed reads) in transistors. The parameters are those of `signoff sim signoff/palcap.toml model --corner tt` at commit 5344641, and `.ci/run` at commit e963cfe printed the same figures.
+The model bench (`scripts/model_bench.py`, the command bench `model`) runs these decks through signoff's header and netlist, runs the model in Icarus, and at tt runs a short whole-macro reference (`benches/model_reference.sp`: calibration, two writes and four timed reads) in transistors. The parameters were printed by the model bench in `.ci/run` at commit 90eb212. Those of `.ci/run` at commit e963cfe were the same except t_sae_q, 338.6 ps, taken then from a 10 ns cycle.
 
 | Figure | Model | Transistors | Row |
 |---|---|---|---|
@@ -156,15 +156,15 @@ The model bench (`scripts/model_bench.py`, the command bench `model`) runs these
 
 Slowest access: 2.721 ns at ss, 1.45 V, -40 C. Lock codes from 6 (tt, 1.45 V, -40 C) to 10 (tt, 1.95 V, 85 C). Points that gave no figure: 0 of 45.
 
-At the lock's own corners the model agrees with the transistors of the macro bench to within one code and 2%. Both columns are from `.ci/run` at commit e963cfe, and the model's figures match the sweep's points at the same conditions:
+At the lock's own corners the model agrees with the transistors of the macro bench to within one code and 2%. Both columns are from `.ci/run` at commit 90eb212, and the model's figures match the sweep's points at the same conditions:
 
 | Corner | Model lock code | Transistor lock code | Model access | Transistor access |
 |---|---|---|---|---|
 | tt, 1.8 V, 27 C | 9 | 9 | 1.343 ns | 1.329 ns |
-| ss, 1.45 V, -40 C | 6 | 6 | 2.720 ns | 2.705 ns |
-| ff, 1.95 V, 85 C | 10 | 10 | 1.075 ns | 1.064 ns |
-| sf, 1.45 V, -40 C | 6 | 7 | 2.269 ns | 2.313 ns |
-| fs, 1.45 V, 85 C | 8 | 8 | 2.109 ns | 2.085 ns |
+| ss, 1.45 V, -40 C | 6 | 6 | 2.721 ns | 2.705 ns |
+| ff, 1.95 V, 85 C | 10 | 10 | 1.076 ns | 1.064 ns |
+| sf, 1.45 V, -40 C | 6 | 7 | 2.270 ns | 2.313 ns |
+| fs, 1.45 V, 85 C | 8 | 8 | 2.110 ns | 2.085 ns |
 
 ## Capacitor connection
 
@@ -181,7 +181,7 @@ Both rows are from `signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner t
 
 Every figure is at the corner's process and its resistor and MIM corner. Rows without their own conditions run at each corner's supply and temperature, as listed under Calibration. The figures are listed in the order tt, ss, ff, sf, fs. Three runs made them:
 
-- CI: `.ci/run` (`make test`) on a clean clone of commit e963cfe, which ended in SIGNOFF PASS for `signoff/palcap.toml` and for `signoff/palcap_array.toml`. For the rows that commit 81836ed's run also had, it printed the same figures (compared corner by corner for the macro bench, and by worst and best value for the other rows), since their circuits and benches did not change.
+- CI: `.ci/run` (`make test`) on a clean clone of commit 90eb212, which ended in SIGNOFF PASS for `signoff/palcap.toml` and for `signoff/palcap_array.toml`. It printed the same figures as the run at commit e963cfe, except the model's access at ss, ff, sf and fs (1 ps later) and t_sae_q. For the rows that commit 81836ed's run also had, e963cfe's run printed the same figures (compared corner by corner for the macro bench, and by worst and best value for the other rows), since their circuits and benches did not change.
 - Plots: `make plots` at commit a7c5caf, which runs `signoff sim signoff/palcap.toml qcrit --corner C` and `signoff sim signoff/palcap.toml qcrit_ratio --corner C` at each corner.
 - Blocks: `signoff sim signoff/palcap.toml BENCH --corner C -j 2` for snm, offset and delay at commit a7c5caf, whose cells and benches are those of commit 81836ed.
 

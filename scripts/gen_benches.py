@@ -2,7 +2,6 @@
 """Write the macro, split and leak decks from one access schedule."""
 
 import argparse
-import sys
 from pathlib import Path
 
 from generated import write_or_check

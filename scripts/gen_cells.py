@@ -2,7 +2,6 @@
 """Write the delay line and row decoder subcircuits."""
 
 import argparse
-import sys
 from pathlib import Path
 
 from generated import write_or_check

@@ -40,7 +40,7 @@ Every figure below was printed by `.ci/run` (`make test`) on a clean clone of co
 | Logic testbench failures (logic_bench; model and RTL in Icarus) | 0 | 0 | | | | |
 | Routed calibration logic, setup and hold slack, violations (routed netlist) | at least 0 ns, 0 | 0.2519 ns (ss_n40C_1v44), 0.1705 ns (ff_n40C_1v95), 0 | | | | |
 
-The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The critical charge, ratio, read SNM, offset, skew, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and, for the drawn cells, in the sections below. All four planted faults were caught (785 s for the faults check of `signoff/palcap.toml` and 5 s for that of `signoff/palcap_array.toml`).
+The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The rows from wrong bits to hold leakage are transistor figures of the macro, split and leak benches, which simulate Magic's extraction of the drawn array and cells with the schematic periphery and replica column; the model, logic and flow rows name their own source. The critical charge, ratio, read SNM, offset, skew, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and, for the drawn cells, in the sections below. All four planted faults were caught (669 s for the faults check of `signoff/palcap.toml` and 3 s for that of `signoff/palcap_array.toml`).
 
 ### Drawn core
 

@@ -21,18 +21,18 @@ TAPS = 16
 ROWS = 16
 
 
-def mos(name, drain, gate, source, kind, width, reason=None):
+def mos(name, drain, gate, source, kind, width, reason=None, length=LENGTH):
     body, model = ("VSS", NFET) if kind == "n" else ("VDD", PFET)
     area = f"{round(width * DIFFUSION_UM, 6):g}"
     perimeter = f"{round(2 * (width + DIFFUSION_UM), 6):g}"
-    line = (f"{name} {drain} {gate} {source} {body} {model} w={width} l={LENGTH} "
+    line = (f"{name} {drain} {gate} {source} {body} {model} w={width} l={length} "
             f"ad={area} as={area} pd={perimeter} ps={perimeter}")
     return f"{line} $ {reason}" if reason else line
 
 
-def inverter(suffix, output, gate, nfet, pfet, reasons=(None, None)):
-    return [mos(f"xmn{suffix}", output, gate, "VSS", "n", nfet, reasons[0]),
-            mos(f"xmp{suffix}", output, gate, "VDD", "p", pfet, reasons[1])]
+def inverter(suffix, output, gate, nfet, pfet, reasons=(None, None), lengths=(LENGTH, LENGTH)):
+    return [mos(f"xmn{suffix}", output, gate, "VSS", "n", nfet, reasons[0], lengths[0]),
+            mos(f"xmp{suffix}", output, gate, "VDD", "p", pfet, reasons[1], lengths[1])]
 
 
 def header(cell, ports):

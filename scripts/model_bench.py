@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """PALCAP model bench."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -96,6 +97,10 @@ def run_model(params, env):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reference", action="store_true",
+                        help="also run the whole-macro reference and print the model's access error against it")
+    args = parser.parse_args()
     env = environment()
     corner = env["SIGNOFF_CORNER"]
 
@@ -113,8 +118,8 @@ def main():
     # model
     model = run_model(params, env)
 
-    # whole-macro reference at typical only
-    if corner == "tt":
+    # whole-macro reference
+    if args.reference:
         reference = run_deck("model_reference", env)
         for name in ["code", "access_ns", "errors", "reads_timed", "reads_planned"]:
             if name not in reference:

@@ -395,9 +395,9 @@ def plot_read(args):
 def lock_codes(out):
     out = Path(out)
     codes = {"macro": {}, "model": {}}
-    sources = {"macro": ("run.log", "code"), "model": ("command.log", "model_code")}
-    for bench, (log_name, name) in sources.items():
-        for folder in sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir()):
+    sources = {"macro": ("macro", "run.log", "code"), "model": ("model_blocks", "command.log", "model_code")}
+    for bench, (folder_name, log_name, name) in sources.items():
+        for folder in sorted(path for path in (out / "spec" / folder_name).glob("*") if path.is_dir()):
             log = folder / log_name
             if not log.is_file():
                 if bench == "macro":
@@ -474,7 +474,7 @@ def main(argv=None):
     read.set_defaults(action=plot_read)
 
     lock = commands.add_parser("lock", help="lock code against corner")
-    lock.add_argument("out_dir", help="signoff output folder with spec/macro and spec/model")
+    lock.add_argument("out_dir", help="signoff output folder with spec/macro and spec/model_blocks")
     lock.add_argument("--title", default="Lock code after calibration")
     lock.add_argument("--out", required=True)
     lock.set_defaults(action=plot_lock)

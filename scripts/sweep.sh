@@ -17,7 +17,7 @@ cd "$root"
 # that fails is listed in the table, so signoff's verdict does not stop the sweep.
 echo "sweep: model bench at $corners, VDD $supplies V, $temps C, $jobs jobs"
 status=0
-signoff sim tests/sweep.toml model --corner "$corners" --at "vdd=$supplies" --at "temp=$temps" \
+signoff sim tests/sweep.toml model_blocks --corner "$corners" --at "vdd=$supplies" --at "temp=$temps" \
   -j "$jobs" --out "$out" > "$out.log" 2>&1 || status=$?
 echo "sweep: signoff sim ended with status $status, log in $out.log"
 

@@ -87,7 +87,7 @@ def table(rows):
 
 
 def collect(run):
-    folder = run / "spec" / "model"
+    folder = run / "spec" / "model_blocks"
     if not folder.is_dir():
         raise SweepError(f"no model runs in {folder}")
     rows = []

@@ -262,7 +262,7 @@ class LockCodes(unittest.TestCase):
             "out of range": ("spec/macro/tt/run.log", "code = 16\n"),
             "no figure": ("spec/macro/tt/run.log", "errors = 0\n"),
             "two values": ("spec/macro/tt/run.log", "code = 3\ncode = 4\n"),
-            "model without figure": ("spec/model/tt/command.log", "model: no lock\n"),
+            "model without figure": ("spec/model_blocks/tt/command.log", "model: no lock\n"),
         }
         for name, (log, text) in garbled.items():
             with self.subTest(name), tempfile.TemporaryDirectory() as folder:
@@ -278,7 +278,7 @@ class LockCodes(unittest.TestCase):
             plots.lock_codes(self.folder.name)
 
     def test_no_macro_run_fails(self):
-        write(self.folder.name, "spec/model/tt/command.log", "model_code = 9\n")
+        write(self.folder.name, "spec/model_blocks/tt/command.log", "model_code = 9\n")
         with self.assertRaises(plots.InputError):
             plots.lock_codes(self.folder.name)
 

@@ -11,7 +11,7 @@ from sweep_table import SweepError  # noqa: E402
 
 
 def write_point(run, name, code, access, text=None):
-    folder = run / "spec" / "model" / name
+    folder = run / "spec" / "model_blocks" / name
     folder.mkdir(parents=True)
     if text is None:
         text = (f"model_bench: running the model\nmodel_code = {code}\nmodel_fail = 0\n"

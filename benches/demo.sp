@@ -85,7 +85,7 @@ rdone done_a 0 1meg
 .options klu
 
 .control
-save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) v(done_a)
+save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) v(xcore.sae) v(xcore.pre_n) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) v(done_a)
 * stop once the stimulus has played its last access
 stop when v(done_a) > 0.5
 * a 500 ps ceiling on the step, because the default ceiling of one print step makes the run ten times longer
@@ -94,6 +94,8 @@ let vh = v(vref)[0] / 2
 let errors = 0
 let access = 0
 let reads_timed = 0
+let wordline_hold_ps = -1
+let precharge_gap_ps = -1
 
 * lock and pattern start
 let locked = 0
@@ -125,7 +127,7 @@ if cal_cycles ne code + 2
 end
 let last = start + 3
 
-* wordlines: exactly the addressed one rises in every access
+* wordlines: exactly the addressed one rises in the high phase of every access
 * The tables hold the addressed row of each cycle, 16 for none, and 17 where only row 0 may rise.
 * compose reads a value list with negative numbers as subtractions, so the codes stay positive.
 compose wl_before values 16 0
@@ -141,10 +143,11 @@ while cycle le last
       let want = wl_pattern[cycle - start]
     end
   end
-  let t = 35e-9 + cycle * 20e-9
+  let t = 30e-9 + cycle * 20e-9
+  let t_end = t + 10e-9
   let row = 0
   foreach line xcore.wl0 xcore.wl1 xcore.wl2 xcore.wl3 xcore.wl4 xcore.wl5 xcore.wl6 xcore.wl7 xcore.wl8 xcore.wl9 xcore.wl10 xcore.wl11 xcore.wl12 xcore.wl13 xcore.wl14 xcore.wl15
-    meas tran wl_level find v($line) at=$&t
+    meas tran wl_level max v($line) from=$&t to=$&t_end
     if row eq want
       if wl_level lt vh
         let errors = errors + 1
@@ -160,6 +163,74 @@ while cycle le last
   end
   let cycle = cycle + 1
 end
+
+* sense enable: it fires in every read of the pattern, and never in a write or an idle cycle
+compose sae_pattern values 0 0 1 1
+let cycle = 0
+while cycle lt 4
+  let t = 30e-9 + (start + cycle) * 20e-9
+  let t_end = t + 10e-9
+  meas tran sae_level max v(xcore.sae) from=$&t to=$&t_end
+  if (sae_level gt vh) ne sae_pattern[cycle]
+    let errors = errors + 1
+  end
+  let cycle = cycle + 1
+end
+
+* read wordline held until SAE has isolated the sense nodes, at 90% of VDD on both,
+* and precharge kept off until the wordline is under 10% of VDD
+let wordline_hold = 1
+let precharge_gap = 1
+let v_high = 1.8 * vh
+let v_low = 0.2 * vh
+let t = 30e-9 + (start + 0) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 1) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 2) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl0)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 3) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl1)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let wordline_hold_ps = wordline_hold * 1e12
+let precharge_gap_ps = precharge_gap * 1e12
 
 * reads: value at the end of the cycle, and time of every bit's flip
 compose read_offset values 2 3
@@ -199,6 +270,8 @@ end
 let access_ns = access * 1e9
 echo code = $&code
 echo cal_cycles = $&cal_cycles
+echo wordline_hold_ps = $&wordline_hold_ps
+echo precharge_gap_ps = $&precharge_gap_ps
 echo reads_planned = 2
 echo reads_timed = $&reads_timed
 echo access_ns = $&access_ns

@@ -10,7 +10,7 @@ vref vref 0 {vdd}
 rref vref 0 1meg
 
 * clock, 50 MHz, high phase first
-vclk clk_src 0 pulse(0 {vdd} 29.95n 100p 100p 9.9n 20n 85)
+vclk clk_src 0 pulse(0 {vdd} 29.95n 100p 100p 9.9n 20n 86)
 xdrv_clk clk_src clk vdrv 0 palcap_buf
 
 * macro
@@ -85,15 +85,17 @@ rdone done_a 0 1meg
 .options klu
 
 .control
-save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) v(done_a)
+save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) v(xcore.sae) v(xcore.pre_n) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xcore.wl0) v(xcore.wl1) v(xcore.wl2) v(xcore.wl3) v(xcore.wl4) v(xcore.wl5) v(xcore.wl6) v(xcore.wl7) v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore.wl13) v(xcore.wl14) v(xcore.wl15) v(done_a)
 * stop once the stimulus has played its last access
 stop when v(done_a) > 0.5
 * a 500 ps ceiling on the step, because the default ceiling of one print step makes the run ten times longer
-tran 100p 1710n 0 500p
+tran 100p 1730n 0 500p
 let vh = v(vref)[0] / 2
 let errors = 0
 let access = 0
 let reads_timed = 0
+let wordline_hold_ps = -1
+let precharge_gap_ps = -1
 
 * lock and pattern start
 let locked = 0
@@ -123,13 +125,13 @@ else
 if cal_cycles ne code + 2
   let errors = errors + 256
 end
-let last = start + 63
+let last = start + 64
 
-* wordlines: exactly the addressed one rises in every access
+* wordlines: exactly the addressed one rises in the high phase of every access
 * The tables hold the addressed row of each cycle, 16 for none, and 17 where only row 0 may rise.
 * compose reads a value list with negative numbers as subtractions, so the codes stay positive.
 compose wl_before values 16 0
-compose wl_pattern values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 1 1 0 0 3 3 2 2 5 5 4 4 7 7 6 6 9 9 8 8 11 11 10 10 13 13 12 12 15 15 14 14
+compose wl_pattern values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7 16 8 9 10 11 12 13 14 15 1 1 0 0 3 3 2 2 5 5 4 4 7 7 6 6 9 9 8 8 11 11 10 10 13 13 12 12 15 15 14 14
 let cycle = 0
 while cycle le last
   if cycle lt 2
@@ -141,10 +143,11 @@ while cycle le last
       let want = wl_pattern[cycle - start]
     end
   end
-  let t = 35e-9 + cycle * 20e-9
+  let t = 30e-9 + cycle * 20e-9
+  let t_end = t + 10e-9
   let row = 0
   foreach line xcore.wl0 xcore.wl1 xcore.wl2 xcore.wl3 xcore.wl4 xcore.wl5 xcore.wl6 xcore.wl7 xcore.wl8 xcore.wl9 xcore.wl10 xcore.wl11 xcore.wl12 xcore.wl13 xcore.wl14 xcore.wl15
-    meas tran wl_level find v($line) at=$&t
+    meas tran wl_level max v($line) from=$&t to=$&t_end
     if row eq want
       if wl_level lt vh
         let errors = errors + 1
@@ -161,8 +164,834 @@ while cycle le last
   let cycle = cycle + 1
 end
 
+* sense enable: it fires in every read of the pattern, and never in a write or an idle cycle
+compose sae_pattern values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+let cycle = 0
+while cycle lt 65
+  let t = 30e-9 + (start + cycle) * 20e-9
+  let t_end = t + 10e-9
+  meas tran sae_level max v(xcore.sae) from=$&t to=$&t_end
+  if (sae_level gt vh) ne sae_pattern[cycle]
+    let errors = errors + 1
+  end
+  let cycle = cycle + 1
+end
+
+* read wordline held until SAE has isolated the sense nodes, at 90% of VDD on both,
+* and precharge kept off until the wordline is under 10% of VDD
+let wordline_hold = 1
+let precharge_gap = 1
+let v_high = 1.8 * vh
+let v_low = 0.2 * vh
+let t = 30e-9 + (start + 0) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 1) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 2) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl2)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 3) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl3)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 4) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl4)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 5) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl5)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 6) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl6)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 7) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl7)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 8) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl8)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 9) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl9)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 10) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl10)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 11) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl11)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 12) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl12)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 13) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl13)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 14) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl14)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 15) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl15)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 16) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl0)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 17) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl1)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 18) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl2)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl2)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 19) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl3)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl3)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 20) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl4)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl4)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 21) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl5)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl5)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 22) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl6)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl6)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 23) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl7)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl7)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 25) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl8)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl8)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 26) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl9)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl9)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 27) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl10)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl10)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 28) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl11)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl11)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 29) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl12)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl12)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 30) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl13)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl13)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 31) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl14)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl14)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 32) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl15)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl15)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 33) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 34) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl1)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 35) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 36) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl0)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 37) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl3)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 38) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl3)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl3)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 39) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl2)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 40) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl2)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl2)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 41) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl5)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 42) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl5)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl5)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 43) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl4)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 44) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl4)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl4)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 45) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl7)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 46) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl7)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl7)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 47) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl6)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 48) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl6)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl6)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 49) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl9)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 50) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl9)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl9)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 51) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl8)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 52) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl8)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl8)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 53) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl11)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 54) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl11)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl11)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 55) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl10)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 56) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl10)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl10)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 57) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl13)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 58) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl13)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl13)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 59) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl12)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 60) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl12)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl12)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 61) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl15)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 62) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl15)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl15)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 63) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl14)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let t = 30e-9 + (start + 64) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl14)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl14)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let wordline_hold_ps = wordline_hold * 1e12
+let precharge_gap_ps = precharge_gap * 1e12
+
+* idle cycles: every Q holds the last read's value for the whole cycle
+let t = 30e-9 + (start + 24) * 20e-9
+let t_end = t + 20e-9
+meas tran q_high max v(q0) from=$&t to=$&t_end
+if q_high gt vh
+  let errors = errors + 1
+end
+meas tran q_low min v(q1) from=$&t to=$&t_end
+if q_low lt vh
+  let errors = errors + 1
+end
+meas tran q_high max v(q2) from=$&t to=$&t_end
+if q_high gt vh
+  let errors = errors + 1
+end
+meas tran q_low min v(q3) from=$&t to=$&t_end
+if q_low lt vh
+  let errors = errors + 1
+end
+meas tran q_high max v(q4) from=$&t to=$&t_end
+if q_high gt vh
+  let errors = errors + 1
+end
+meas tran q_low min v(q5) from=$&t to=$&t_end
+if q_low lt vh
+  let errors = errors + 1
+end
+meas tran q_high max v(q6) from=$&t to=$&t_end
+if q_high gt vh
+  let errors = errors + 1
+end
+meas tran q_low min v(q7) from=$&t to=$&t_end
+if q_low lt vh
+  let errors = errors + 1
+end
+meas tran q_high max v(q8) from=$&t to=$&t_end
+if q_high gt vh
+  let errors = errors + 1
+end
+meas tran q_low min v(q9) from=$&t to=$&t_end
+if q_low lt vh
+  let errors = errors + 1
+end
+meas tran q_high max v(q10) from=$&t to=$&t_end
+if q_high gt vh
+  let errors = errors + 1
+end
+meas tran q_low min v(q11) from=$&t to=$&t_end
+if q_low lt vh
+  let errors = errors + 1
+end
+meas tran q_high max v(q12) from=$&t to=$&t_end
+if q_high gt vh
+  let errors = errors + 1
+end
+meas tran q_low min v(q13) from=$&t to=$&t_end
+if q_low lt vh
+  let errors = errors + 1
+end
+meas tran q_high max v(q14) from=$&t to=$&t_end
+if q_high gt vh
+  let errors = errors + 1
+end
+meas tran q_low min v(q15) from=$&t to=$&t_end
+if q_low lt vh
+  let errors = errors + 1
+end
+
 * reads: value at the end of the cycle, and time of every bit's flip
-compose read_offset values 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 33 35 37 39 41 43 45 47 49 51 53 55 57 59 61 63
+compose read_offset values 16 17 18 19 20 21 22 23 25 26 27 28 29 30 31 32 34 36 38 40 42 44 46 48 50 52 54 56 58 60 62 64
 compose q_expect values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
 let read = 0
 while read lt 32
@@ -205,6 +1034,8 @@ end
 let access_ns = access * 1e9
 echo code = $&code
 echo cal_cycles = $&cal_cycles
+echo wordline_hold_ps = $&wordline_hold_ps
+echo precharge_gap_ps = $&precharge_gap_ps
 echo reads_planned = 32
 echo reads_timed = $&reads_timed
 echo access_ns = $&access_ns

@@ -48,8 +48,8 @@ vhigh high 0 {vdd}
 xdrv_en high en vdrv 0 palcap_buf
 xdrv_we vss we vdrv 0 palcap_buf
 xdrv_cal high cal vdrv 0 palcap_buf
-xdelay clk code0 code1 code2 code3 dly vdd vss palcap_delay
-xctrl clk en we cal dly pre_n wlen sae wen_i vdd vss palcap_ctrl
+xctrl clk en we cal dly pre_n wlen sae wen_i start vdd vss palcap_ctrl
+xdelay start code0 code1 code2 code3 dly vdd vss palcap_delay
 
 * precharge blocks on the 17 columns' wire load
 xpre0 pbl0 pblb0 pre_n vdd palcap_precharge

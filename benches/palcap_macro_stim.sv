@@ -57,6 +57,7 @@ module palcap_macro_stim (
     @(negedge clk) #1.7 pins = 22'b1010100000000000000000;
     @(negedge clk) #1.7 pins = 22'b1001100000000000000000;
     @(negedge clk) #1.7 pins = 22'b1011100000000000000000;
+    @(negedge clk) #1.7 pins = 22'b0000000000000000000000;
     @(negedge clk) #1.7 pins = 22'b1000010000000000000000;
     @(negedge clk) #1.7 pins = 22'b1010010000000000000000;
     @(negedge clk) #1.7 pins = 22'b1001010000000000000000;

@@ -85,7 +85,7 @@ rdone done_a 0 1meg
 .options klu
 
 .control
-save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) v(xcore.sae) v(xcore.rbl) v(xcore.rblb) v(xcore.xsar.sl) v(xcore.xsar.sr) v(xcore.bl0) v(xcore.blb0) v(xcore.xsa0.sl) v(xcore.xsa0.sr) v(xcore.bl1) v(xcore.blb1) v(xcore.xsa1.sl) v(xcore.xsa1.sr) v(xcore.bl2) v(xcore.blb2) v(xcore.xsa2.sl) v(xcore.xsa2.sr) v(xcore.bl3) v(xcore.blb3) v(xcore.xsa3.sl) v(xcore.xsa3.sr) v(xcore.bl4) v(xcore.blb4) v(xcore.xsa4.sl) v(xcore.xsa4.sr) v(xcore.bl5) v(xcore.blb5) v(xcore.xsa5.sl) v(xcore.xsa5.sr) v(xcore.bl6) v(xcore.blb6) v(xcore.xsa6.sl) v(xcore.xsa6.sr) v(xcore.bl7) v(xcore.blb7) v(xcore.xsa7.sl) v(xcore.xsa7.sr) v(xcore.bl8) v(xcore.blb8) v(xcore.xsa8.sl) v(xcore.xsa8.sr) v(xcore.bl9) v(xcore.blb9) v(xcore.xsa9.sl) v(xcore.xsa9.sr) v(xcore.bl10) v(xcore.blb10) v(xcore.xsa10.sl) v(xcore.xsa10.sr) v(xcore.bl11) v(xcore.blb11) v(xcore.xsa11.sl) v(xcore.xsa11.sr) v(xcore.bl12) v(xcore.blb12) v(xcore.xsa12.sl) v(xcore.xsa12.sr) v(xcore.bl13) v(xcore.blb13) v(xcore.xsa13.sl) v(xcore.xsa13.sr) v(xcore.bl14) v(xcore.blb14) v(xcore.xsa14.sl) v(xcore.xsa14.sr) v(xcore.bl15) v(xcore.blb15) v(xcore.xsa15.sl) v(xcore.xsa15.sr) v(done_a)
+save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) v(xcore.sae) v(xcore.rbl) v(xcore.rblb) v(xcore.xsar.sl) v(xcore.xsar.sr) v(xcore.pre_n) v(xcore.wl0) v(xcore.wl1) v(xcore.bl0) v(xcore.blb0) v(xcore.xsa0.sl) v(xcore.xsa0.sr) v(xcore.bl1) v(xcore.blb1) v(xcore.xsa1.sl) v(xcore.xsa1.sr) v(xcore.bl2) v(xcore.blb2) v(xcore.xsa2.sl) v(xcore.xsa2.sr) v(xcore.bl3) v(xcore.blb3) v(xcore.xsa3.sl) v(xcore.xsa3.sr) v(xcore.bl4) v(xcore.blb4) v(xcore.xsa4.sl) v(xcore.xsa4.sr) v(xcore.bl5) v(xcore.blb5) v(xcore.xsa5.sl) v(xcore.xsa5.sr) v(xcore.bl6) v(xcore.blb6) v(xcore.xsa6.sl) v(xcore.xsa6.sr) v(xcore.bl7) v(xcore.blb7) v(xcore.xsa7.sl) v(xcore.xsa7.sr) v(xcore.bl8) v(xcore.blb8) v(xcore.xsa8.sl) v(xcore.xsa8.sr) v(xcore.bl9) v(xcore.blb9) v(xcore.xsa9.sl) v(xcore.xsa9.sr) v(xcore.bl10) v(xcore.blb10) v(xcore.xsa10.sl) v(xcore.xsa10.sr) v(xcore.bl11) v(xcore.blb11) v(xcore.xsa11.sl) v(xcore.xsa11.sr) v(xcore.bl12) v(xcore.blb12) v(xcore.xsa12.sl) v(xcore.xsa12.sr) v(xcore.bl13) v(xcore.blb13) v(xcore.xsa13.sl) v(xcore.xsa13.sr) v(xcore.bl14) v(xcore.blb14) v(xcore.xsa14.sl) v(xcore.xsa14.sr) v(xcore.bl15) v(xcore.blb15) v(xcore.xsa15.sl) v(xcore.xsa15.sr) v(done_a)
 * stop once the stimulus has played its last access
 stop when v(done_a) > 0.5
 * a 500 ps ceiling on the step, because the default ceiling of one print step makes the run ten times longer
@@ -115,6 +115,45 @@ end
 if locked lt 0.5
   echo Error: calibration did not lock, so this run is void
 end
+
+* read wordline held until SAE has isolated the sense nodes, at 90% of VDD on both,
+* and precharge kept off until the wordline is under 10% of VDD
+let wordline_hold = 1
+let precharge_gap = 1
+let v_high = 1.8 * vh
+let v_low = 0.2 * vh
+let t = 30e-9 + (start + 0) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl1)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let t = 30e-9 + (start + 1) * 20e-9
+let wl_low_t = 0
+let pre_t = 0
+meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
+meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t - wl_low_t lt precharge_gap
+  let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl0)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
+end
+let wordline_hold_ps = wordline_hold * 1e12
+let precharge_gap_ps = precharge_gap * 1e12
 
 * splits at the SAE edge of each read, on the bitlines and on the sense nodes
 let split = 10
@@ -307,5 +346,7 @@ echo split_mv = $&split_mv
 echo sense_split_mv = $&sense_split_mv
 echo replica_split_mv = $&replica_split_mv
 echo replica_sense_mv = $&replica_sense_mv
+echo wordline_hold_ps = $&wordline_hold_ps
+echo precharge_gap_ps = $&precharge_gap_ps
 .endc
 .end

@@ -26,8 +26,8 @@ xlwe WE CLK we_l VDD VSS palcap_latch
 xlen EN CLK en_l VDD VSS palcap_latch
 
 * control and sense timing
-xctrl CLK en_l we_l CAL dly pre_n wlen sae wen_i VDD VSS palcap_ctrl
-xdelay CLK CODE0 CODE1 CODE2 CODE3 dly VDD VSS palcap_delay
+xctrl CLK en_l we_l CAL dly pre_n wlen sae wen_i start VDD VSS palcap_ctrl
+xdelay start CODE0 CODE1 CODE2 CODE3 dly VDD VSS palcap_delay
 
 * row decoder
 xdec a0_l a1_l a2_l a3_l wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS palcap_decoder

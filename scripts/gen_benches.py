@@ -14,6 +14,8 @@ WL_ROW0_MAY_RISE = 17
 FIRST_EDGE_NS = 30.0
 SETUP_NS = 8.0
 CHECKER = (0x5555, 0xAAAA)
+# the checkerboard read after which the macro bench holds an idle cycle
+IDLE_AFTER_WORD = 7
 
 # calibration takes code + 2 cycles, and 18 when no code passes
 CAL_CYCLES_MAX = 18
@@ -40,6 +42,9 @@ def macro_schedule():
     # checkerboard, even words 5555
     pattern = [("w", word, CHECKER[word % 2]) for word in range(16)]
     pattern += [("r", word, CHECKER[word % 2]) for word in range(16)]
+
+    # idle cycle between two timed reads, in which Q must hold
+    pattern.insert(pattern.index(("r", IDLE_AFTER_WORD, CHECKER[IDLE_AFTER_WORD % 2])) + 1, ("i", 0, None))
 
     # inverse, each word written and read back at once, odd word of a pair first so every read flips Q
     for pair in range(8):
@@ -83,6 +88,8 @@ def check_schedule(steps):
     """Every read must flip every bit of Q, so each bit is timed on every read."""
     shown = None
     for cycle, kind, word, data in steps:
+        if kind == "i":
+            continue
         if kind == "cal":
             shown = memory_before(steps, cycle, 0)
         elif kind == "r":
@@ -91,6 +98,14 @@ def check_schedule(steps):
             if memory_before(steps, cycle, word) != data:
                 raise SystemExit(f"read in cycle {cycle} expects data never written")
             shown = data
+
+
+def held_data(pattern, index):
+    """The data that Q shows in pattern cycle index: that of the last read before it."""
+    for kind, _, data in reversed(pattern[:index]):
+        if kind == "r":
+            return data
+    raise SystemExit(f"pattern cycle {index} follows no read, so Q holds no known value")
 
 
 def memory_before(steps, cycle, word):
@@ -103,7 +118,7 @@ def memory_before(steps, cycle, word):
 
 def access_bits(kind, word, data):
     """Stimulus levels of one access, in STIM_PINS order without done."""
-    if kind is None:
+    if kind in (None, "i"):
         return "0" * (len(STIM_PINS) - 1)
     bits = [1, int(kind == "w")] + [(word >> bit) & 1 for bit in range(4)]
     bits += [(data >> bit) & 1 if kind == "w" else 0 for bit in range(16)]
@@ -172,8 +187,11 @@ def stimulus(name, before, pattern, done_after_ns, progress=False):
         wait = "#1.7" if index == 0 else "@(negedge clk) #1.7"
         lines.append(f"    {wait} pins = {width}'b{access_bits(kind, word, data)};")
         if progress:
-            action = "write" if kind == "w" else "read"
-            lines.append(f'    $display("{name}: %0.1f ns, {action} word {word}, data {data:04X}", $realtime);')
+            if kind == "i":
+                lines.append(f'    $display("{name}: %0.1f ns, idle cycle", $realtime);')
+            else:
+                action = "write" if kind == "w" else "read"
+                lines.append(f'    $display("{name}: %0.1f ns, {action} word {word}, data {data:04X}", $realtime);')
             lines.append("    $fflush;")
     lines += [f"    @(posedge clk) #{done_after_ns:g} done = 1'b1;",
               f"    @(negedge clk) #1.7 pins = {idle};",
@@ -277,15 +295,17 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
     check_schedule(nominal_steps(before, pattern))
     logic, release = logic_lines(name)
     reads = [(index, data) for index, (kind, _, data) in enumerate(pattern) if kind == "r"]
-    saved = ("v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) "
+    idles = [(index, held_data(pattern, index)) for index, (kind, _, _) in enumerate(pattern) if kind == "i"]
+    saved = ("v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd) v(xcore.sae) v(xcore.pre_n) "
              + " ".join(f"v(q{i})" for i in range(16)) + " " + " ".join(f"v(xcore.wl{i})" for i in range(16)))
     if wave:
-        saved += " " + " ".join(f"v({node})" for node in WAVE_NODES[2:] if node not in ("q0", "xcore.wl0", "xcore.wl1"))
+        saved += " " + " ".join(f"v({node})" for node in WAVE_NODES[2:] if node not in ("q0", "xcore.wl0", "xcore.wl1", "xcore.sae"))
     control, last = run_lines(pattern, saved)
     wl_before = [WL_NONE, WL_NONE]
     for cycle, _, word, _ in before:
         wl_before[cycle] = word
-    wl_pattern = [word for _, word, _ in pattern]
+    wl_pattern = [word if kind in ("r", "w") else WL_NONE for kind, word, _ in pattern]
+    sae_pattern = [int(kind == "r") for kind, _, _ in pattern]
     wordlines = " ".join(f"xcore.wl{row}" for row in range(16))
     outputs = " ".join(f"q{bit}" for bit in range(16))
     bits = [(data >> bit) & 1 for _, data in reads for bit in range(16)]
@@ -299,6 +319,8 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
              "let errors = 0",
              "let access = 0",
              "let reads_timed = 0",
+             "let wordline_hold_ps = -1",
+             "let precharge_gap_ps = -1",
              *lock_lines(release),
              "",
              "* the logic locks code p + 1 after p + 3 falling edges from release",
@@ -310,7 +332,7 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
              "end",
              f"let last = start + {len(pattern) - 1}",
              "",
-             "* wordlines: exactly the addressed one rises in every access",
+             "* wordlines: exactly the addressed one rises in the high phase of every access",
              "* The tables hold the addressed row of each cycle, 16 for none, and 17 where only row 0 may rise.",
              "* compose reads a value list with negative numbers as subtractions, so the codes stay positive.",
              f"compose wl_before values {' '.join(map(str, wl_before))}",
@@ -326,10 +348,11 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
              "      let want = wl_pattern[cycle - start]",
              "    end",
              "  end",
-             f"  let t = {edge(0) + 5:g}e-9 + cycle * {PERIOD_NS:g}e-9",
+             f"  let t = {edge(0):g}e-9 + cycle * {PERIOD_NS:g}e-9",
+             f"  let t_end = t + {PERIOD_NS / 2:g}e-9",
              "  let row = 0",
              f"  foreach line {wordlines}",
-             "    meas tran wl_level find v($line) at=$&t",
+             "    meas tran wl_level max v($line) from=$&t to=$&t_end",
              "    if row eq want",
              "      if wl_level lt vh",
              "        let errors = errors + 1",
@@ -346,6 +369,21 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
              "  let cycle = cycle + 1",
              "end",
              "",
+             "* sense enable: it fires in every read of the pattern, and never in a write or an idle cycle",
+             f"compose sae_pattern values {' '.join(map(str, sae_pattern))}",
+             "let cycle = 0",
+             f"while cycle lt {len(pattern)}",
+             f"  let t = {edge(0):g}e-9 + (start + cycle) * {PERIOD_NS:g}e-9",
+             f"  let t_end = t + {PERIOD_NS / 2:g}e-9",
+             "  meas tran sae_level max v(xcore.sae) from=$&t to=$&t_end",
+             "  if (sae_level gt vh) ne sae_pattern[cycle]",
+             "    let errors = errors + 1",
+             "  end",
+             "  let cycle = cycle + 1",
+             "end",
+             "",
+             *timing_margins(pattern),
+             *idle_checks(idles),
              "* reads: value at the end of the cycle, and time of every bit's flip",
              f"compose read_offset values {' '.join(str(index) for index, _ in reads)}",
              f"compose q_expect values {' '.join(map(str, bits))}",
@@ -395,6 +433,8 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
                 f"wrdata {name}_wave.txt {' '.join(f'v({node})' for node in WAVE_NODES[1:])}"] if wave else []),
              "echo code = $&code",
              "echo cal_cycles = $&cal_cycles",
+             "echo wordline_hold_ps = $&wordline_hold_ps",
+             "echo precharge_gap_ps = $&precharge_gap_ps",
              f"echo reads_planned = {len(reads)}",
              "echo reads_timed = $&reads_timed",
              "echo access_ns = $&access_ns",
@@ -404,12 +444,68 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
     return lines
 
 
+def idle_checks(idles):
+    """Control lines that count a Q bit leaving the last read's value in an idle cycle as an error."""
+    if not idles:
+        return []
+    lines = ["* idle cycles: every Q holds the last read's value for the whole cycle"]
+    for index, data in idles:
+        lines += [f"let t = {edge(0):g}e-9 + (start + {index}) * {PERIOD_NS:g}e-9",
+                  f"let t_end = t + {PERIOD_NS:g}e-9"]
+        for bit in range(16):
+            if (data >> bit) & 1:
+                lines += [f"meas tran q_low min v(q{bit}) from=$&t to=$&t_end",
+                          "if q_low lt vh",
+                          "  let errors = errors + 1",
+                          "end"]
+            else:
+                lines += [f"meas tran q_high max v(q{bit}) from=$&t to=$&t_end",
+                          "if q_high gt vh",
+                          "  let errors = errors + 1",
+                          "end"]
+    return lines + [""]
+
+
+def timing_margins(pattern):
+    """Control lines that time the read wordline's fall against SAE, and every wordline's fall against precharge."""
+    lines = ["* read wordline held until SAE has isolated the sense nodes, at 90% of VDD on both,",
+             "* and precharge kept off until the wordline is under 10% of VDD",
+             "let wordline_hold = 1",
+             "let precharge_gap = 1",
+             "let v_high = 1.8 * vh",
+             "let v_low = 0.2 * vh"]
+    for index, (kind, word, _) in enumerate(pattern):
+        if kind not in ("r", "w"):
+            continue
+        lines += [f"let t = {edge(0):g}e-9 + (start + {index}) * {PERIOD_NS:g}e-9",
+                  "let wl_low_t = 0",
+                  "let pre_t = 0",
+                  f"meas tran wl_low_t when v(xcore.wl{word})=$&v_low fall=1 td=$&t",
+                  "meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t",
+                  "if pre_t - wl_low_t lt precharge_gap",
+                  "  let precharge_gap = pre_t - wl_low_t",
+                  "end"]
+        if kind == "r":
+            lines += ["let sae_high_t = 0",
+                      "let wl_high_t = 0",
+                      "meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t",
+                      f"meas tran wl_high_t when v(xcore.wl{word})=$&v_high fall=1 td=$&t",
+                      "if wl_high_t - sae_high_t lt wordline_hold",
+                      "  let wordline_hold = wl_high_t - sae_high_t",
+                      "end"]
+    lines += ["let wordline_hold_ps = wordline_hold * 1e12",
+              "let precharge_gap_ps = precharge_gap * 1e12",
+              ""]
+    return lines
+
+
 def split_deck():
     before, pattern = split_schedule()
     check_schedule(nominal_steps(before, pattern))
     logic, release = logic_lines("split")
     saved = ("v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) v(xcore.sae) v(xcore.rbl) v(xcore.rblb) "
-             "v(xcore.xsar.sl) v(xcore.xsar.sr) "
+             "v(xcore.xsar.sl) v(xcore.xsar.sr) v(xcore.pre_n) "
+             + " ".join(f"v(xcore.wl{word})" for word in sorted({word for _, word, _ in pattern})) + " "
              + " ".join(f"v(xcore.bl{i}) v(xcore.blb{i}) v(xcore.xsa{i}.sl) v(xcore.xsa{i}.sr)" for i in range(16)))
     control, last = run_lines(pattern, saved)
     lines = ["PALCAP bitline split bench",
@@ -424,6 +520,7 @@ def split_deck():
              "  echo Error: calibration did not lock, so this run is void",
              "end",
              "",
+             *timing_margins(pattern),
              "* splits at the SAE edge of each read, on the bitlines and on the sense nodes",
              "let split = 10",
              "let sense = 10",
@@ -466,6 +563,8 @@ def split_deck():
               "echo sense_split_mv = $&sense_split_mv",
               "echo replica_split_mv = $&replica_split_mv",
               "echo replica_sense_mv = $&replica_sense_mv",
+              "echo wordline_hold_ps = $&wordline_hold_ps",
+              "echo precharge_gap_ps = $&precharge_gap_ps",
               ".endc",
               ".end"]
     return lines
@@ -547,8 +646,8 @@ def model_sae_deck():
              "xdrv_en high en vdrv 0 palcap_buf",
              "xdrv_we vss we vdrv 0 palcap_buf",
              "xdrv_cal high cal vdrv 0 palcap_buf",
-             "xdelay clk code0 code1 code2 code3 dly vdd vss palcap_delay",
-             "xctrl clk en we cal dly pre_n wlen sae wen_i vdd vss palcap_ctrl",
+             "xctrl clk en we cal dly pre_n wlen sae wen_i start vdd vss palcap_ctrl",
+             "xdelay start code0 code1 code2 code3 dly vdd vss palcap_delay",
              "",
              "* precharge blocks on the 17 columns' wire load",
              *[f"xpre{i} pbl{i} pblb{i} pre_n vdd palcap_precharge" for i in range(17)],

@@ -16,7 +16,7 @@ class Schedule(unittest.TestCase):
     def test_macro_reads_all_words_both_patterns(self):
         before, pattern = gen_benches.macro_schedule()
         self.assertEqual(before, [(1, "w", 0, 0xAAAA)])
-        self.assertEqual(len(pattern), 64)
+        self.assertEqual(len(pattern), 65)
         reads = [(word, data) for kind, word, data in pattern if kind == "r"]
         self.assertEqual(len(reads), 32)
         self.assertEqual(sorted(word for word, _ in reads[:16]), list(range(16)))
@@ -26,10 +26,24 @@ class Schedule(unittest.TestCase):
 
     def test_inverse_pass_alternates_writes_and_reads(self):
         _, pattern = gen_benches.macro_schedule()
-        kinds = "".join(kind for kind, _, _ in pattern[32:])
+        kinds = "".join(kind for kind, _, _ in pattern[33:])
         self.assertEqual(kinds, "wr" * 16)
-        for write, read in zip(pattern[32::2], pattern[33::2]):
+        for write, read in zip(pattern[33::2], pattern[34::2]):
             self.assertEqual(write, ("w", read[1], read[2]))
+
+    def test_idle_cycle_sits_between_two_reads_that_flip_q(self):
+        _, pattern = gen_benches.macro_schedule()
+        idles = [index for index, (kind, _, _) in enumerate(pattern) if kind == "i"]
+        self.assertEqual(idles, [24])
+        before, after = pattern[23], pattern[25]
+        self.assertEqual((before[0], after[0]), ("r", "r"))
+        self.assertEqual(before[2] ^ after[2], 0xFFFF)
+        self.assertEqual(gen_benches.held_data(pattern, 24), before[2])
+        self.assertEqual(gen_benches.access_bits("i", 0, None), "0" * (len(gen_benches.STIM_PINS) - 1))
+
+    def test_idle_cycle_without_a_read_before_is_refused(self):
+        with self.assertRaises(SystemExit):
+            gen_benches.held_data([("w", 0, 0x5555), ("i", 0, None)], 1)
 
     def test_every_read_flips_q(self):
         for schedule in (gen_benches.macro_schedule, gen_benches.split_schedule):
@@ -184,12 +198,13 @@ class ComposedTables(unittest.TestCase):
 
     def test_tables_keep_every_value(self):
         lines = [line for line in (ROOT / "benches" / "macro.sp").read_text().splitlines() if line.startswith("compose ")]
-        self.assertEqual(len(lines), 4)
+        self.assertEqual(len(lines), 5)
         found = self.lengths(lines)
         for line in lines:
             self.assertEqual(found[line.split()[1]], len(line.split()) - 3, line[:60])
         self.assertEqual(found["wl_before"], 2)
-        self.assertEqual(found["wl_pattern"], 64)
+        self.assertEqual(found["wl_pattern"], 65)
+        self.assertEqual(found["sae_pattern"], 65)
         self.assertEqual(found["read_offset"], 32)
         self.assertEqual(found["q_expect"], 32 * 16)
 

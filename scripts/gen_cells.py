@@ -17,8 +17,15 @@ LENGTH = 0.15
 DIFFUSION_UM = 0.29
 
 CODE_BITS = 4
-TAPS = 16
+STEPS = 16
 ROWS = 16
+
+# PMOS that are off while IN is low take this length. At ff and 85 C a 0.15 um
+# pfet leaks about 76 nA/um and a 0.25 um one 0.07 nA/um.
+LONG = 0.25
+
+# Inverter pairs ahead of the delay line's steps, each worth about one step of latency
+INPUT_PAIRS = 3
 
 
 def mos(name, drain, gate, source, kind, width, reason=None, length=LENGTH):
@@ -47,8 +54,8 @@ def delay_lines():
     # code inverses
     lines += ["", "* code inverses"]
     for bit in range(CODE_BITS):
-        reasons = ("minimum, the code moves only in the low phase of the clock", None) if bit == 0 else (None, None)
-        lines += inverter(f"cb{bit}", f"cb{bit}", f"C{bit}", 0.42, 0.42, reasons)
+        reasons = ("minimum, the code moves only while IN is low", "long, off for a set bit") if bit == 0 else (None, None)
+        lines += inverter(f"cb{bit}", f"cb{bit}", f"C{bit}", 0.42, 0.42, reasons, (LENGTH, LONG))
 
     # predecode NAND2 gates, one pair of code bits each
     lines += ["", "* predecode, low pair and high pair, active low"]
@@ -57,59 +64,82 @@ def delay_lines():
             node = f"{group}{index}"
             first = f"C{low_bit}" if index & 1 else f"cb{low_bit}"
             second = f"C{low_bit + 1}" if index & 2 else f"cb{low_bit + 1}"
-            reason = "minimum stack, off the timed path" if node == "lo0" else None
-            lines += [mos(f"xmn{node}a", node, first, f"{node}_m", "n", 0.42, reason),
+            reasons = ("minimum stack, off the timed path", "long, both are off on the selected line") if node == "lo0" else (None, None)
+            lines += [mos(f"xmn{node}a", node, first, f"{node}_m", "n", 0.42, reasons[0]),
                       mos(f"xmn{node}b", f"{node}_m", second, "VSS", "n", 0.42),
-                      mos(f"xmp{node}a", node, first, "VDD", "p", 0.42),
-                      mos(f"xmp{node}b", node, second, "VDD", "p", 0.42)]
+                      mos(f"xmp{node}a", node, first, "VDD", "p", 0.42, reasons[1], LONG),
+                      mos(f"xmp{node}b", node, second, "VDD", "p", 0.42, None, LONG)]
 
-    # tap selects
-    lines += ["", "* tap selects, NOR of the two predecodes and its inverse"]
-    for tap in range(TAPS):
-        low, high = f"lo{tap % 4}", f"hi{tap // 4}"
-        select = f"s{tap}"
-        reason = "two 0.84 in series pull up like one 0.42" if tap == 0 else None
-        lines += [mos(f"xmns{tap}a", select, low, "VSS", "n", 0.42),
-                  mos(f"xmns{tap}b", select, high, "VSS", "n", 0.42),
-                  mos(f"xmps{tap}a", f"{select}_m", low, "VDD", "p", 0.84, reason),
-                  mos(f"xmps{tap}b", select, high, f"{select}_m", "p", 0.84)]
-        lines += inverter(f"sb{tap}", f"sb{tap}", select, 0.42, 0.42)
+    # step selects
+    lines += ["", "* step selects, NOR of the two predecodes"]
+    for step in range(STEPS):
+        low, high = f"lo{step % 4}", f"hi{step // 4}"
+        select = f"s{step}"
+        reason = "two 0.84 in series pull up like one 0.42, long since off on fifteen lines" if step == 0 else None
+        lines += [mos(f"xmns{step}a", select, low, "VSS", "n", 0.42),
+                  mos(f"xmns{step}b", select, high, "VSS", "n", 0.42),
+                  mos(f"xmps{step}a", f"{select}_m", low, "VDD", "p", 0.84, reason, LONG),
+                  mos(f"xmps{step}b", select, high, f"{select}_m", "p", 0.84, None, LONG)]
 
-    # input buffer, five skewed pairs
-    lines += ["", "* input buffer", "* sets the code-0 latency; each pair adds about one step"]
-    for stage in range(1, 11):
+    # input section
+    lines += ["", "* input section, sets the latency of code 0",
+              "* Each pair of inverters adds about one step. Rising stages are skewed to their",
+              "* long pull-up, falling stages to their pull-down."]
+    last = 2 * INPUT_PAIRS
+    for stage in range(1, last + 1):
         source = "IN" if stage == 1 else f"in{stage - 1}"
-        output = "n0" if stage == 10 else f"in{stage}"
-        if stage % 2:
-            lines += inverter(f"in{stage}", output, source, 0.84, 0.84)
+        output = "start" if stage == last else f"in{stage}"
+        if stage == 1:
+            lines += inverter("in1", "in1", "IN", 1.26, 1.26, ("1.26 also drives the run buffer", "on while IN is low"))
+        elif stage == last:
+            lines += inverter(f"in{stage}", output, source, 0.84, 3.36, (None, "3.36 drives the inject pull-down"), (LENGTH, LONG))
+        elif stage % 2:
+            reasons = ("1.26 for the falling edge into a 2.5 um gate", None) if stage == 3 else (None, None)
+            lines += inverter(f"in{stage}", output, source, 1.26, 0.42, reasons)
         else:
-            reasons = ("0.42 lightens the load on the stage before", "1.68 for the rising edge") if stage == 2 else (None, None)
-            lines += inverter(f"in{stage}", output, source, 0.42, 1.68, reasons)
+            reasons = (None, "2.5 for the rising edge") if stage == 2 else (None, None)
+            lines += inverter(f"in{stage}", output, source, 0.42, 2.5, reasons, (LENGTH, LONG))
 
-    # chain with its dummy load
-    lines += ["", "* chain, a tap every second inverter",
-              "* Stages are skewed for the rising edge that times SAE: odd stages fall with an",
-              "* 0.84 nfet, even stages rise with a 1.68 pfet. The slow recovery edge settles",
-              "* within the clock's low phase, before the code can change."]
-    for stage in range(1, 2 * TAPS - 1):
-        if stage % 2:
-            lines += inverter(f"ch{stage}", f"n{stage}", f"n{stage - 1}", 0.84, 0.84)
-        else:
-            lines += inverter(f"ch{stage}", f"n{stage}", f"n{stage - 1}", 0.42, 1.68)
-    last = 2 * TAPS - 1
-    lines += ["* dummy load, so the last tap sees the same load as the others"]
-    lines += inverter(f"ch{last}", f"n{last}", f"n{last - 1}", 0.84, 0.84)
+    # run and inject
+    lines += ["", "* run and inject",
+              "* run follows IN through two stages. It gates the footer shared by the steps and",
+              "* holds them at rest, so every step returns to rest two transitions after run",
+              "* falls. The inject pull-down is cut by run as well, so no step is held low",
+              "* against its rest pull-up."]
+    lines += inverter("run", "run", "in1", 2.5, 8.4, ("2.5 ends the read quickly", "8.4 lifts about 55 fF well before start rises"), (LENGTH, LONG))
+    lines += [mos("xmnfoot", "foot", "run", "VSS", "n", 16.0, "16 um shared by every step, only one switches at a time"),
+              mos("xmninjecta", "inject", "start", "inject_m", "n", 8.0, "two 8 um in series, so the selected step falls like a chained one"),
+              mos("xmninjectb", "inject_m", "run", "VSS", "n", 8.0),
+              mos("xmpinject", "inject", "start", "VDD", "p", 1.26, "1.26 restores inject between reads")]
 
-    # tap mux
-    lines += ["", "* tap mux", "* minimum gates, since all sixteen load the mux node"]
-    for tap in range(TAPS):
-        lines += [mos(f"xmntg{tap}", f"n{2 * tap}", f"s{tap}", "mux", "n", 0.42),
-                  mos(f"xmptg{tap}", f"n{2 * tap}", f"sb{tap}", "mux", "p", 0.42)]
+    # steps
+    lines += ["", "* steps, 15 farthest from OUT",
+              "* A step falls when the step above it rises or, if selected, when start pulls",
+              "* inject low, and the wave runs down to step 0 and OUT. Steps above the selected",
+              "* one never switch. Step 15 has no step above it, so those gates sit on VSS and",
+              "* it still loads inject like the others."]
+    for step in range(STEPS - 1, -1, -1):
+        low, high, middle = f"step{step}_n", f"step{step}", f"step{step}_m"
+        above = "VSS" if step == STEPS - 1 else f"step{step + 1}"
+        first = step == STEPS - 1
+        rest, rest_reason = 0.42, ("minimum rest pull-up, not timed" if first else None)
+        lines += [mos(f"xmnst{step}a", low, above, "foot", "n", 3.0, "3.0 pulls down the 6 um gate of its inverter" if first else None),
+                  mos(f"xmnst{step}s", low, f"s{step}", "inject", "n", 3.0, "3.0 so an injected fall matches a chained one" if first else None),
+                  mos(f"xmpst{step}r", low, "run", "VDD", "p", rest, rest_reason),
+                  mos(f"xmpst{step}a", low, above, middle, "p", 0.42, "minimum hold while the read waits" if first else None),
+                  mos(f"xmpst{step}s", middle, f"s{step}", "VDD", "p", 0.42, "long, off on the selected step" if first else None, LONG)]
+        if step > 0:
+            reasons = ("minimum, the fall is the rest edge", "6.0 for the rising edge at 0.25 um") if first else (None, None)
+            lines += inverter(f"up{step}", high, low, 0.42, 6.0, reasons, (LENGTH, LONG))
 
-    # output buffer
-    lines += ["", "* output buffer, skewed like the chain"]
-    lines += inverter("o1", "o1", "mux", 0.84, 0.42, (None, "0.42 keeps the mux node light"))
-    lines += inverter("o2", "OUT", "o1", 0.42, 1.68, (None, "1.68 drives the rising edge into the control gating"))
+    # output
+    lines += ["", "* output, held low by in_n from two gate delays after IN falls",
+              "* The pull-up on step0_n is 6 um like the other steps, so step 0 sees the same load."]
+    lines += inverter("inn", "in_n", "IN", 0.42, 1.26, ("minimum, falls long before step 0", "1.26 lifts the 8.4 um gate when IN falls"))
+    lines += [mos("xmnouta", "OUT", "step0_n", "VSS", "n", 0.42),
+              mos("xmnoutb", "OUT", "in_n", "VSS", "n", 0.84, "0.84 pulls OUT and the control gates down"),
+              mos("xmpouta", "out_m", "in_n", "VDD", "p", 8.4, "8.4 in series with 6.0 for about 10 fF", LONG),
+              mos("xmpoutb", "OUT", "step0_n", "out_m", "p", 6.0, None, LONG)]
     lines += [".ends palcap_delay"]
     return lines
 

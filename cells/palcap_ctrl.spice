@@ -56,7 +56,7 @@ xmpst START start_n VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.87
 * DLY rises only in a read, so it ends a read's wordline ahead of the SAE driver;
 * a write keeps its wordline for the whole high phase.
 xmnax0 acc_x acc_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmnax1 acc_x DLY VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the early end's only pull-down
+xmnax1 acc_x DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, so the wordline outlasts SAE's rise at sf
 xmpax0 acc_xm acc_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles in the low phase
 xmpax1 acc_x DLY acc_xm VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on in hold
 

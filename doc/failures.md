@@ -97,3 +97,12 @@ The first flow constrained OK at 8 ns after the rising edge, the read access lim
 
 ## Model deck's window that cut off a slow delay line
 The model's clock-to-SAE deck first ran a 10 ns cycle, half the macro's, to halve its run, and counted an edge only inside that cycle's 5 ns high phase. With the planted fault delay_input_long the delay line fires later than that at ss, sf and fs, and SAE, which falls with CLK, never rose, so the bench printed no figure and the fault check found no value instead of a missed lock code (`.ci/run` at commit 511176c). The deck now runs the macro's own 20 ns cycle, so its window is the macro's high phase; the faulted line then gave code 1 at ss, sf and fs in `signoff sim` runs of the model bench.
+
+## Idle cycle that overwrote Q
+The first control block read whenever CAL was high or WE low, without EN, and the delay line started on every clock edge. A cycle with EN and WE both low therefore fired SAE with no wordline, every amplifier resolved equal bitlines on its own offset, and Q could change although an idle cycle must leave it as it is. No bench held such a cycle. The read term is now CAL or EN and not WE, it alone starts the delay line, and the macro bench holds an idle cycle between two timed reads in which any Q bit that leaves its value, or a raised SAE, counts as an error.
+
+## Single-value table in the macro deck
+The first macro deck with the idle cycle listed the idle cycles with `compose`, and with one idle cycle ngspice made the vector a scalar, so indexing it stopped the control script with "indexing a scalar" after 35 minutes of simulation. The deck now writes the idle checks out line by line. The same run had played the old stimulus, because `make decks` only checks the decks and the Icarus image of the stimulus is rebuilt by `make rtl`, so a bench run after a schedule change needs both.
+
+## Delay line that cost more energy than it saved
+The second delay line returns to rest in parallel and leaks 1 nA at ff instead of 1.8 uA, but its step devices are large because every timed pull-up is 0.25 um long, and it takes 1.5 pJ a read at tt against 0.65 pJ a cycle for the tapped chain. Started only in reads, it still costs more in the power window than the old chain would, so the power at tt fell less than the early wordline alone gave.

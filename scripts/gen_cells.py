@@ -152,19 +152,14 @@ def decoder_lines():
     ports = [f"A{bit}" for bit in range(4)] + ["WLEN"] + [f"WL{row}" for row in range(ROWS)]
     lines = header("palcap_decoder", [*ports, "VDD", "VSS"])
 
-    # channel of every PMOS that is off with the clock stopped
-    idle = 0.25
-
     # address complements
     lines += ["", "* address complements"]
     for bit in range(4):
         reasons = ("each complement drives two predecode gates", None) if bit == 0 else (None, None)
-        lines += inverter(f"a{bit}", f"a{bit}_n", f"A{bit}", 0.42, 0.84, reasons, (LENGTH, idle))
+        lines += inverter(f"a{bit}", f"a{bit}_n", f"A{bit}", 0.42, 0.84, reasons)
 
     # predecoders
-    lines += ["", "* predecoders, NAND2 then inverter",
-              "* Each predecode line drives four NAND3 gates, about 25 fF with its wire. The lines settle",
-              "* in the clock's low phase, so their 0.25 um pull-ups cost no access time."]
+    lines += ["", "* predecoders, NAND2 then inverter", "* each predecode line drives four NAND3 gates, about 10 fF"]
     for group, low_bit in ((0, 0), (1, 2)):
         for index in range(4):
             line = f"p{group}_{index}"
@@ -175,30 +170,24 @@ def decoder_lines():
                 first_reasons = ("two 0.84 in series match one 0.42", "0.84/1.68 for the gates and 9 fF of wire")
             lines += [mos(f"xmnp{group}{index}a", f"{line}_n", first, f"{line}_s", "n", 0.84, first_reasons[0]),
                       mos(f"xmnp{group}{index}b", f"{line}_s", second, "VSS", "n", 0.84),
-                      mos(f"xmpp{group}{index}a", f"{line}_n", first, "VDD", "p", 0.84, length=idle),
-                      mos(f"xmpp{group}{index}b", f"{line}_n", second, "VDD", "p", 0.84, length=idle)]
+                      mos(f"xmpp{group}{index}a", f"{line}_n", first, "VDD", "p", 0.84),
+                      mos(f"xmpp{group}{index}b", f"{line}_n", second, "VDD", "p", 0.84)]
             lines += [mos(f"xmni{group}{index}", line, f"{line}_n", "VSS", "n", 0.84),
-                      mos(f"xmpi{group}{index}", line, f"{line}_n", "VDD", "p", 1.68, first_reasons[1], idle)]
+                      mos(f"xmpi{group}{index}", line, f"{line}_n", "VDD", "p", 1.68, first_reasons[1])]
 
     # row gates and wordline drivers
     lines += ["", "* row gates and wordline drivers",
-              "* 32 access gates and 68 um of metal1 make about 60 fF a wordline. The driver's pull-up is off",
-              "* in hold, and at 0.25 um it needs 12 um to rise as fast as 4 um at 0.15 um did at ss."]
+              "* 32 access gates and 68 um of metal1 make about 60 fF a wordline, so the",
+              "* driver is 2/4 um; the NAND3 stack is 1.26 um to match a 0.42 um single device"]
     for row in range(ROWS):
         gate = f"r{row}_n"
         inputs = ("WLEN", f"p0_{row % 4}", f"p1_{row // 4}")
-        first = row == 0
         lines += [f"* row {row}",
-                  mos(f"xmnr{row}a", gate, inputs[0], f"r{row}_s1", "n", 1.68,
-                      "1.68 on WLEN, which drives all sixteen rows" if first else None),
-                  mos(f"xmnr{row}b", f"r{row}_s1", inputs[1], f"r{row}_s2", "n", 4.2,
-                      "4.2 below the WLEN device, where only the predecode lines see the width" if first else None),
-                  mos(f"xmnr{row}c", f"r{row}_s2", inputs[2], "VSS", "n", 4.2),
-                  mos(f"xmpr{row}a", gate, inputs[0], "VDD", "p", 1.26,
-                      "on while WLEN is low, so 0.15 um; 1.26 keeps the wordline's fall" if first else None),
-                  mos(f"xmpr{row}b", gate, inputs[1], "VDD", "p", 0.84, "off in hold" if first else None, idle),
-                  mos(f"xmpr{row}c", gate, inputs[2], "VDD", "p", 0.84, length=idle)]
-        lines += inverter(f"w{row}", f"WL{row}", gate, 2.0, 12.0, lengths=(LENGTH, idle))
+                  mos(f"xmnr{row}a", gate, inputs[0], f"r{row}_s1", "n", 1.26),
+                  mos(f"xmnr{row}b", f"r{row}_s1", inputs[1], f"r{row}_s2", "n", 1.26),
+                  mos(f"xmnr{row}c", f"r{row}_s2", inputs[2], "VSS", "n", 1.26)]
+        lines += [mos(f"xmpr{row}{letter}", gate, signal, "VDD", "p", 0.84) for letter, signal in zip("abc", inputs)]
+        lines += inverter(f"w{row}", f"WL{row}", gate, 2.0, 4.0)
 
     # wire estimates
     lines += ["", "* wire estimates", "* predecode lines run 88 um along the array edge on metal1"]

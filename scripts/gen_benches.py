@@ -581,170 +581,24 @@ def checkerboard_ic(array):
     return lines
 
 
-# code that calibration locks at ff, 1.95 V and 85 C, held in the leak bench
-LOCK_CODE = 10
-# the leak bench ramps the periphery's supply and averages the supply currents over a window
-HOLD_RAMP_NS = 5.0
-HOLD_WINDOW_NS = (80.0, 100.0)
-# amplifier nodes that start at VDD, beside the output latch and the driver's middle node
-SENSE_HOLD_IC = {"saeb": 1, "holdm": 1, "holdbm": 1}
-HOLD_SUPPLIES = ["logic", "sense", "array"]
-LATCHED_PINS = ["en", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)]
-HOLD_INPUTS = ["clk", "en", "we", "cal"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)] + [f"code{bit}" for bit in range(4)]
-
-
-def hold_states():
-    """The leak bench's two hold states as (name, pins held high, words of even and odd rows, Q)."""
-    code = [f"code{bit}" for bit in range(4) if LOCK_CODE >> bit & 1]
-    return [("a", code, CHECKER, CHECKER[0]),
-            ("b", code + LATCHED_PINS, CHECKER[::-1], CHECKER[1])]
-
-
-def core_hold_lines():
-    """The core as palcap_core_hold, with the array and replica column on VDD_ARRAY and the amplifiers on VDD_SENSE."""
-    lines = []
-    for line in (ROOT / "cells" / "palcap_core.spice").read_text().splitlines():
-        tokens = line.split()
-        if line.startswith(".subckt"):
-            ports = tokens[2:]
-            at = ports.index("VDD") + 1
-            ports[at:at] = ["VDD_SENSE", "VDD_ARRAY"]
-            line = " ".join([".subckt", "palcap_core_hold", *ports])
-        elif line.startswith(".ends"):
-            line = ".ends palcap_core_hold"
-        elif line.startswith(("xarray", "xreplica", "xsa")):
-            supply = "VDD_SENSE" if line.startswith("xsa") else "VDD_ARRAY"
-            line = " ".join(supply if token == "VDD" else token for token in tokens)
-        elif line.startswith("* palcap_core"):
-            continue
-        lines.append(line)
-    return lines
-
-
-def hold_instance(state, high):
-    """Pin drivers, the core and its loads for one hold state."""
-    ports = next(line.split()[2:] for line in core_hold_lines() if line.startswith(".subckt"))
-    supplies = {"VDD": f"vdd_{state}", "VDD_SENSE": f"vdd_sense_{state}", "VDD_ARRAY": f"vdd_array_{state}", "VSS": "0"}
-    nets = [supplies.get(port, f"{port.lower()}_{state}") for port in ports]
-    unknown = [port for port in ports if port not in supplies and port.lower() not in HOLD_INPUTS
-               and port not in ("OK", *(f"Q{bit}" for bit in range(16)))]
-    if unknown:
-        raise SystemExit(f"the leak bench does not drive the core's ports {', '.join(unknown)}")
-    return [*[f"xdrv_{pin}_{state} {f'vdrv_{state}' if pin in high else '0'} {pin}_{state} vdrv_{state} 0 palcap_buf" for pin in HOLD_INPUTS],
-            f"x{state} {' '.join(nets)} palcap_core_hold",
-            *[f"cq{bit}_{state} q{bit}_{state} 0 20f" for bit in range(16)]]
-
-
-def hold_ic(state, words, q):
-    """Initial conditions of the stored words, the amplifiers' output latches and the supplies that start high."""
-    vdd = "{vdd}"
-    lines = [f".ic v(vdd_sense_{state})={vdd} v(vdd_array_{state})={vdd}"]
-    for row in range(16):
-        for column in range(16):
-            bit = words[row % 2] >> column & 1
-            cell = f"x{state}.xarray.xr{row}_xc{column}"
-            lines.append(f".ic v({cell}_q)={{{bit}*vdd}} v({cell}_qb)={{{1 - bit}*vdd}}")
-    amplifiers = [(f"xsa{bit}", q >> bit & 1, "qm") for bit in range(16)] + [("xsar", 0, "okm")]
-    for name, bit, driver in amplifiers:
-        levels = {**SENSE_HOLD_IC, driver: 1, "hold": bit, "holdb": 1 - bit}
-        lines.append(".ic " + " ".join(f"v(x{state}.{name}.{node})={{{level}*vdd}}" for node, level in levels.items()))
-    lines.append(".ic " + " ".join(f"v(q{bit}_{state})={{{q >> bit & 1}*vdd}}" for bit in range(16)) + f" v(ok_{state})={vdd}")
-    return lines
-
-
-def hold_check(state, high, words, q):
-    """Count the cells, Q bits, input latches and wordlines of one state found in the wrong state at the end."""
-    wrong = f"wrong_{state}"
-    lines = [f"let {wrong} = 0"]
-    for row in range(16):
-        terms = []
-        for column in range(16):
-            cell = f"x{state}.xarray.xr{row}_xc{column}"
-            one, zero = (f"{cell}_q", f"{cell}_qb") if words[row % 2] >> column & 1 else (f"{cell}_qb", f"{cell}_q")
-            terms.append(f"(v({one})[last] - v({zero})[last] lt vh)")
-        lines.append(f"let {wrong} = {wrong} + " + " + ".join(terms))
-    outputs = [f"(v(q{bit}_{state})[last] gt vh) ne {q >> bit & 1}" for bit in range(16)]
-    lines.append(f"let {wrong} = {wrong} + " + " + ".join(f"({term})" for term in outputs))
-    lines.append(f"let {wrong} = {wrong} + (v(ok_{state})[last] lt vh)")
-    latches = [f"((v(x{state}.{pin}_l)[last] gt vh) ne {int(pin in high)})" for pin in LATCHED_PINS]
-    lines.append(f"let {wrong} = {wrong} + " + " + ".join(latches))
-    lines.append(f"let {wrong} = {wrong} + " + " + ".join(f"(v(x{state}.wl{row})[last] gt vh)" for row in range(16)))
-    return lines
-
-
-def hold_measure_lines(states):
-    """Supply currents of each state, the larger total as idle_ua, and the count of nodes found in the wrong state."""
-    start, stop = HOLD_WINDOW_NS
-    lines = ["let last = length(time) - 1",
-             "let vh = v(vdd_array_a)[last] / 2",
-             "",
-             "* supply currents over the window"]
-    for state, *_ in states:
-        lines += [f"meas tran {supply}_{state} avg i(v{supply}_{state}) from={start:g}n to={stop:g}n" for supply in HOLD_SUPPLIES]
-        lines += [f"let array_{state}_ua = -array_{state} * 1e6",
-                  f"let periphery_{state}_ua = -(logic_{state} + sense_{state}) * 1e6",
-                  f"let idle_{state}_ua = array_{state}_ua + periphery_{state}_ua"]
-    lines += ["let idle_ua = idle_a_ua",
-              "if idle_b_ua gt idle_a_ua",
-              "  let idle_ua = idle_b_ua",
-              "end",
-              "",
-              "* cells, Q bits, OK, input latches and wordlines found in the wrong state"]
-    for state, high, words, q in states:
-        lines += hold_check(state, high, words, q)
-    for state, *_ in states:
-        lines += [f"echo array_{state}_ua = $&array_{state}_ua",
-                  f"echo periphery_{state}_ua = $&periphery_{state}_ua",
-                  f"echo idle_{state}_ua = $&idle_{state}_ua",
-                  f"echo wrong_{state} = $&wrong_{state}"]
-    lines += ["echo idle_ua = $&idle_ua",
-              "if wrong_a + wrong_b gt 0",
-              "  echo Error: a hold state was not held, so this run is void",
-              "end"]
-    return lines
-
-
 def leak_deck():
-    states = hold_states()
-    saved = []
     lines = ["PALCAP hold leakage bench",
              "* Written by scripts/gen_benches.py; edit the script, not this deck.",
              "",
-             "* The macro is held in two complementary states at once, as two instances with supplies of",
-             "* their own. The array and the amplifiers start at full supply from their initial conditions,",
-             "* while the rest of the macro and the pin drivers ramp up, so no operating point is solved and",
-             "* no latch is left to settle where the solver put it."]
-    for state, high, words, q in states:
-        lines += ["",
-                  f"* state {state}",
-                  f"vlogic_{state} vdd_{state} 0 pwl(0 0 {HOLD_RAMP_NS:g}n {{vdd}})",
-                  f"vsense_{state} vdd_sense_{state} 0 {{vdd}}",
-                  f"varray_{state} vdd_array_{state} 0 {{vdd}}",
-                  f"vdrv_{state} vdrv_{state} 0 pwl(0 0 {HOLD_RAMP_NS:g}n {{vdd}})",
-                  *hold_instance(state, high)]
-        saved += [f"i(v{supply}_{state})" for supply in HOLD_SUPPLIES]
+             *supplies(ramp=False), "",
+             "* clock stopped low, every input low",
+             "vstill still 0 0",
+             "xdrv_clk still clk vdrv 0 palcap_buf",
+             *[f"xdrv_{name} still {name} vdrv 0 palcap_buf" for name in ["en", "we", "cal"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(16)] + [f"code{i}" for i in range(4)]],
+             "", *core_instance(), "",
+             "* stored checkerboard",
+             "* Every cell starts from a set state, because a symmetric cell ramped from 0 V can sit at VDD/2 and",
+             "* draw crowbar current that no real cell would. The nodes carry the extracted array's flat names."]
+    lines += checkerboard_ic("xcore.xarray")
     lines += ["",
-              "* core with its supplies split",
-              ".include ../cells/palcap_array.spice",
-              ".include ../cells/palcap_replica.spice",
-              *core_hold_lines(),
-              "",
-              "* stored words and output latches",
-              "* Nodes without a value start at 0 V. The extracted array's nodes carry flat names."]
-    for state, high, words, q in states:
-        lines += hold_ic(state, words, q)
-        saved += [f"v(x{state}.xarray.xr{row}_xc{column}_{node})" for row in range(16) for column in range(16) for node in ("q", "qb")]
-        saved += [f"v(q{bit}_{state})" for bit in range(16)] + [f"v(ok_{state})", f"v(vdd_array_{state})"]
-        saved += [f"v(x{state}.{pin}_l)" for pin in LATCHED_PINS] + [f"v(x{state}.wl{row})" for row in range(16)]
-    lines += ["",
-              ".options klu",
-              "",
-              ".control",
-              "* in groups, because ngspice refuses a save line with too many nodes",
-              *[f"save {' '.join(saved[at:at + 64])}" for at in range(0, len(saved), 64)],
-              f"tran 100p {HOLD_WINDOW_NS[1]:g}n uic",
-              *hold_measure_lines(states),
-              ".endc",
+              ".tran 100p 60n",
+              ".meas tran idle_current avg i(vvdd) from=40n to=60n",
+              ".meas tran idle_ua param='-idle_current * 1e6'",
               ".end"]
     return lines
 

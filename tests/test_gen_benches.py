@@ -1,6 +1,5 @@
 """Tests of the access schedule behind the macro and split decks."""
 
-import re
 import subprocess
 import sys
 import tempfile
@@ -169,98 +168,6 @@ class Decks(unittest.TestCase):
             done = subprocess.run([sys.executable, str(copy / "scripts/gen_benches.py"), "--check"], capture_output=True, text=True)
             self.assertNotEqual(done.returncode, 0)
             self.assertIn("macro.sp", done.stderr)
-
-
-class Leak(unittest.TestCase):
-    """The leak bench's two hold states and the measurement it runs on them."""
-
-    def test_hold_states_are_complementary(self):
-        (name_a, high_a, words_a, q_a), (name_b, high_b, words_b, q_b) = gen_benches.hold_states()
-        self.assertEqual((name_a, name_b), ("a", "b"))
-        self.assertEqual(q_a ^ q_b, 0xFFFF)
-        self.assertEqual([words_a[0] ^ words_b[0], words_a[1] ^ words_b[1]], [0xFFFF, 0xFFFF])
-        self.assertEqual(words_a, (0x5555, 0xAAAA))
-        for pin in gen_benches.LATCHED_PINS:
-            self.assertNotEqual(pin in high_a, pin in high_b, pin)
-        for pin in ("clk", "cal"):
-            self.assertNotIn(pin, high_a + high_b)
-        for high in (high_a, high_b):
-            code = sum(1 << bit for bit in range(4) if f"code{bit}" in high)
-            self.assertEqual(code, gen_benches.LOCK_CODE)
-
-    def test_core_keeps_its_instances_on_split_supplies(self):
-        core = [line for line in (ROOT / "cells/palcap_core.spice").read_text().splitlines() if line.startswith("x")]
-        split = [line for line in gen_benches.core_hold_lines() if line.startswith("x")]
-        self.assertEqual([line.split()[0] for line in split], [line.split()[0] for line in core])
-        for original, line in zip(core, split):
-            name = line.split()[0]
-            supply = "VDD_ARRAY" if name in ("xarray", "xreplica") else "VDD_SENSE" if name.startswith("xsa") else "VDD"
-            self.assertEqual(line, original.replace(" VDD ", f" {supply} "), name)
-        ports = next(line for line in gen_benches.core_hold_lines() if line.startswith(".subckt")).split()[2:]
-        self.assertEqual(ports[-4:], ["VDD", "VDD_SENSE", "VDD_ARRAY", "VSS"])
-
-    def measure(self, currents, flips=(), drop=()):
-        """Run the bench's measurement on sources that hold every checked node at its initial condition."""
-        states = gen_benches.hold_states()
-        deck = ["leak measurement check", ".param vdd=1.8"]
-        for state, high, words, q in states:
-            levels = {}
-            for line in gen_benches.hold_ic(state, words, q):
-                for node, level in re.findall(r"v\(([^)]+)\)=(\{[01]\*vdd\}|\{vdd\}|0)", line):
-                    levels[node] = 0 if level in ("0", "{0*vdd}") else 1
-            levels.update({f"x{state}.{pin}_l": int(pin in high) for pin in gen_benches.LATCHED_PINS})
-            levels.update({f"x{state}.wl{row}": 0 for row in range(16)})
-            for node in flips:
-                if node in levels:
-                    levels[node] = 1 - levels[node]
-            inner = {node: level for node, level in levels.items() if node.startswith(f"x{state}.") and node.count(".") >= 1
-                     and not node.startswith((f"x{state}.xsa", f"x{state}.xsar"))}
-            deck += [f".subckt fake_{state}"]
-            deck += [f"v{index} {node[len(state) + 2:]} 0 {level * 1.8}" for index, (node, level) in enumerate(inner.items())]
-            deck += [".ends", f"x{state} fake_{state}"]
-            deck += [f"vq{bit}_{state} q{bit}_{state} 0 {levels[f'q{bit}_{state}'] * 1.8}" for bit in range(16)]
-            deck += [f"vok_{state} ok_{state} 0 {levels[f'ok_{state}'] * 1.8}"]
-            for supply, amps in zip(("logic", "sense", "array"), currents[state]):
-                if (state, supply) in drop:
-                    continue
-                node = f"vdd_array_{state}" if supply == "array" else f"n{supply}_{state}"
-                deck += [f"v{supply}_{state} {node} 0 1.8", f"r{supply}_{state} {node} 0 {1.8 / amps:g}"]
-        deck += [".control", f"tran 1n {gen_benches.HOLD_WINDOW_NS[1]:g}n", *gen_benches.hold_measure_lines(states), ".endc", ".end", ""]
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "measure.sp"
-            path.write_text("\n".join(deck))
-            result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-        figures = {}
-        for line in result.stdout.splitlines():
-            match = re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-        return figures, result.stdout + result.stderr
-
-    def test_larger_state_is_the_figure(self):
-        currents = {"a": (2e-6, 0.5e-6, 1e-8), "b": (1e-6, 0.2e-6, 2e-8)}
-        figures, log = self.measure(currents)
-        self.assertNotIn("Error", log)
-        self.assertAlmostEqual(figures["idle_a_ua"], 2.51, places=3)
-        self.assertAlmostEqual(figures["periphery_a_ua"], 2.5, places=3)
-        self.assertAlmostEqual(figures["array_b_ua"], 0.02, places=4)
-        self.assertAlmostEqual(figures["idle_ua"], 2.51, places=3)
-        self.assertEqual((figures["wrong_a"], figures["wrong_b"]), (0, 0))
-        figures, log = self.measure({"a": currents["b"], "b": currents["a"]})
-        self.assertAlmostEqual(figures["idle_ua"], 2.51, places=3)
-        self.assertAlmostEqual(figures["idle_a_ua"], 1.22, places=3)
-
-    def test_wrong_cell_and_bit_void_the_run(self):
-        currents = {"a": (1e-6, 1e-7, 1e-8), "b": (1e-6, 1e-7, 1e-8)}
-        figures, log = self.measure(currents, flips=["xa.xarray.xr3_xc5_q", "q7_b", "xb.wl2"])
-        self.assertEqual((figures["wrong_a"], figures["wrong_b"]), (1, 2))
-        self.assertIn("Error: a hold state was not held", log)
-
-    def test_missing_supply_is_an_error(self):
-        currents = {"a": (1e-6, 1e-7, 1e-8), "b": (1e-6, 1e-7, 1e-8)}
-        figures, log = self.measure(currents, drop=[("b", "sense")])
-        self.assertIn("Error", log)
-        self.assertNotIn("idle_b_ua", figures)
 
 
 if __name__ == "__main__":

@@ -106,3 +106,6 @@ The first macro deck with the idle cycle listed the idle cycles with `compose`, 
 
 ## Delay line that cost more energy than it saved
 The second delay line returns to rest in parallel and leaks 1 nA at ff instead of 1.8 uA, but its step devices are large because every timed pull-up is 0.25 um long, and it takes 1.5 pJ a read at tt against 0.65 pJ a cycle for the tapped chain. Started only in reads, it still costs more in the power window than the old chain would, so the power at tt fell less than the early wordline alone gave.
+
+## Long channels that raised the power over its row
+With every PMOS that is off in hold drawn at 0.25 um, and the timed ones widened to keep their edges, the leak bench gave 0.071 uA at ff in two hold states (`signoff sim` at commit 6fb2fef). The same sizes in the latches, decoder, amplifiers and write drivers raised the power at tt from 364.8 to 426.9 uW, over the 400 uW row (`.ci/run` of a clone of 6fb2fef), because the wider long-channel pull-ups add gate capacitance that switches in every cycle. Those four blocks went back to their first-pass sizes, together with the leak bench, whose two-state deck sets initial conditions on the new amplifiers' nodes. The control block and the delay line keep their long channels.

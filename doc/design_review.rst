@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete failing case and the plan was changed before any block was designed. A second reading of the plan added the cases C1 and C2. The last column names the test or run that covers each fix, and the README's results table names the runs that have been made so far.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was worked as a concrete failing case and the plan was changed before any block was designed. A second reading of the plan added the cases C1 and C2. The third round (E1 to E8) read the signed-off macro and the plan for the periphery's second pass. The last column names the test or run that covers each fix, and the README's results table names the runs that have been made so far.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,43 @@ Once the whole macro worked in schematic at every corner, the macro as built and
      - Moderate
      - The rows ``model_lock_code`` and ``model_upset_check`` run the model bench at all five corners, with its whole-macro reference at tt only. ``make sweep`` runs the bench's own block decks at every point that it sweeps.
      - The model bench at every corner in ``signoff run signoff/palcap.toml``, and ``make sweep``.
+   * - E1
+     - With the clock stopped at ff, 1.95 V and 85 C, the macro drew 8.71 uA, of which the array gave 3.6 nA, because the periphery's minimum-length PMOS leak 76 nA/um there.
+     - Serious (stretch row)
+     - Every PMOS that is off in hold, in either hold state, is drawn at 0.25 um or longer, and the timed ones are widened to keep their edges.
+     - The stretch row ``hold_leakage`` at ff, whose leak bench prints the array's and the periphery's currents.
+   * - E2
+     - The delay line rippled through about 41 inverters on both clock edges of every cycle, writes included, and 69% of a macro run's accepted time points fell while one of its nodes was mid-swing.
+     - Serious (run time)
+     - The delay line starts only in a read, from the read term, and its steps return to rest together. The steps above the selected code never switch. The leak bench starts from explicit initial conditions.
+     - A macro run's time points and CPU at tt and ss, before and after, in the README. ``make test`` prints its CPU time.
+   * - E3
+     - A read held its wordline for the whole high phase, so one bitline of every column fell to VSS.
+     - Moderate
+     - A read's wordline ends at DLY (see E5).
+     - The row ``power`` at tt, with the power by block before and after in the datasheet.
+   * - E4
+     - The read term was CAL or not WE, without EN, and the delay line ran in every cycle, so an idle cycle fired SAE with no wordline and Q could change.
+     - Serious
+     - One read term, CAL or (EN and not WE), starts the delay line, gates SAE and ends the read wordline.
+     - The macro bench holds an idle cycle between two timed reads and counts a changed Q, and an SAE in any write or idle cycle, as errors (rows ``function_tt`` and ``function``).
+   * - E5
+     - A wordline-off taken from SAE passes about six more stages, in which a bitline falls another volt.
+     - Moderate
+     - DLY ends the access term ahead of WLEN's driver, on a path parallel to the SAE driver. Writes keep the whole high phase.
+     - The project's rows ``wordline_hold`` (the wordline above 90% of VDD when SAE passes 90%) and ``precharge_gap`` (the wordline under 10% before PRE_N falls to 90%) on the macro bench at every corner, and the read plots at ss and ff in the datasheet.
+   * - E6
+     - Wordline drivers, chain, SAE and WLEN pull-ups planned at 0.18 um would still leak about 0.62 uA.
+     - Moderate
+     - These pull-ups are drawn at 0.25 um with the width that holds each edge.
+     - The leak bench at ff.
+   * - E7
+     - The leak bench measured one hold state, with the output latches left where the operating point put them.
+     - Moderate
+     - The leak bench holds the macro at code 10 in two complementary states of the inputs, stored data and Q, checks each state, and gives the larger current.
+     - The leak bench at ff (``idle_a_ua``, ``idle_b_ua``, ``wrong_a``, ``wrong_b``).
+   * - E8
+     - The highest lock code sat at ff and the second pass adds delay to the wordline's path there, with two codes left under the model row's 12.
+     - Moderate
+     - The pull-ups on the wordline's path are widened with their length, and the delay line's input section keeps code 0's latency.
+     - The macro bench's lock code at every corner and the project's row ``model_lock_code``.

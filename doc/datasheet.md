@@ -166,6 +166,46 @@ At the lock's own corners the model agrees with the transistors of the macro ben
 | sf, 1.45 V, -40 C | 6 | 7 | 2.270 ns | 2.313 ns |
 | fs, 1.45 V, 85 C | 8 | 8 | 2.110 ns | 2.085 ns |
 
+## Power and read timing
+
+A cycle reads when CAL is high, or when EN is high and WE low. That one term starts the delay line, gates SAE and ends the read's wordline, so a write or an idle cycle fires no SAE and Q holds. The delay line is 16 steps behind an input section of three inverter pairs. The code selects the step at which the wave starts, the steps above it never switch, and every step returns to rest together when the read ends. DLY ends the access term ahead of the wordline driver, so a read's wordline falls shortly after SAE, while a write keeps its wordline for the whole high phase.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Wordline above 90% of VDD after SAE passes 90% (row wordline_hold) | 96.6 ps | 150 ps | 65.9 ps | 24 ps | 143 ps |
+| Wordline under 10% of VDD before PRE_N falls to 90% (row precharge_gap) | 387 ps | 838 ps | 308.7 ps | 796 ps | 629 ps |
+| Lock code, calibration cycles | 8, 10 | 8, 10 | 8, 10 | 7, 9 | 8, 10 |
+| Read access | 1.494 ns | 3.35 ns | 1.174 ns | 3.065 ns | 2.431 ns |
+| Power, alternating reads and writes | 364.8 uW | 240.0 uW | 447.9 uW | 237.5 uW | 234.6 uW |
+
+These figures are from `signoff sim` runs of the macro bench at commit 2d8b117 (schematic periphery, extracted array), with 0 errors and 32 of 32 reads timed at every corner. The commits after it weaken the early end's pull-down from 1.0 to 0.42 um to hold the wordline longer behind SAE, so the clean-clone CI run gives the rows' final figures.
+
+The supply power by block was taken over the macro bench's power window at tt with `scripts/block_supply.py`, which gives each block's supply a 1 mOhm tap in a scratch copy of the core. The blocks add up to the bench's own total in both runs.
+
+| Block | Before (uW, commit 65d4370) | After (uW, commit 2d8b117) |
+|---|---|---|
+| input latches (22) | 16.0 | 16.2 |
+| control | 50.9 | 59.6 |
+| delay line | 31.0 | 36.9 |
+| decoder | 14.7 | 14.1 |
+| array | 63.5 | 70.8 |
+| replica column | 0.0 | 0.0 |
+| precharge (17) | 89.5 | 84.0 |
+| write drivers (16) | 1.4 | 1.4 |
+| data amplifiers (16) | 85.9 | 78.8 |
+| replica amplifier | 3.4 | 3.1 |
+| total | 356.2 | 364.8 |
+
+The early wordline saves less than planned, because the bitlines already carry most of their read swing at SAE, and the long-channel control block and the delay line's large step devices (1.5 pJ a read at tt) cost more than the gating saves. The second pass's target of 300 uW is therefore missed and stands on the open list.
+
+The hold leakage by block at ff before the second pass was 1.16 uA in the latches, 1.28 uA in the control block, 1.80 uA in the delay line, 2.81 uA in the decoder, 2.52 uA in the data amplifiers and 0.22 uA in the replica amplifier, with 3.6 nA in the array (`scripts/block_supply.py leak` at commit 65d4370, 9.80 uA in all from a converged operating point). The delay line now leaks 1.03 nA at rest at ff.
+
+![Read at ss](palcap_read_ss.png)
+
+![Read at ff](palcap_read_ff.png)
+
+The read plots are from the model reference deck run with `signoff sim tests/plots.toml plot_read` at ss and ff at commit 6fb2fef, whose latches, decoder and amplifiers had the long-channel sizes that were later returned. They show the last read of the run, with the wordline falling shortly after SAE and the bitlines left well above VSS.
+
 ## Capacitor connection
 
 The two capacitors of a cell are connected across Q and QB and not from each node to a rail. A strike must then move a node by about VDD against the capacitor, because the other node moves the opposite way, while against a capacitor to a rail it need only move the node by about VDD/2. The drawn plates are the same in both connections, so the two were compared on equal capacitance at tt.

@@ -208,7 +208,7 @@ You need ngspice 45, Icarus Verilog 13, Python 3, GNU make, the sky130A kit unde
 
 ## Operation
 
-The clock's high phase is the access and its low phase is the precharge. At the rising edge the input latches close, precharge turns off, and WLEN raises the addressed wordline. A write pulls BL or BLB of every column to VSS. A read fires all 17 sense amplifiers when the delay line's output arrives, and each output latch holds its result until the next read. At the falling edge the wordline and SAE fall, and precharge returns once the wordline is off.
+The clock's high phase is the access and its low phase is the precharge. At the rising edge the input latches close, precharge turns off, and WLEN raises the addressed wordline. A write pulls BL or BLB of every column to VSS. A cycle reads when CAL is high, or EN is high and WE low, and only then does the delay line run. A read fires all 17 sense amplifiers when the delay line's output arrives, the same output ends the read's wordline just after SAE, and each output latch holds its result until the next read, so a write or an idle cycle leaves Q unchanged. At the falling edge SAE and a write's wordline fall, and precharge returns once the wordline is off.
 
 While READY is low the state machine holds CAL high, which forces a read of the word on A in every cycle (the benches hold A at 0). At each falling edge it samples OK, the replica amplifier's result, and steps the delay code. The first passing code is raised by one step and locked, and READY rises. If code 15 is the first to pass, or no code passes, code 15 is locked and FAIL rises with READY. A new reset starts a new calibration.
 
@@ -233,7 +233,8 @@ While READY is low the state machine holds CAL high, which forces a read of the 
 | `cells/` | one subcircuit a block, with the reasons for its sizes beside the devices; all are hand-written except palcap_delay and palcap_decoder |
 | `rtl/palcap_cal.sv` | calibration state machine |
 | `rtl/palcap_model.sv` | timed real-number model of the macro and its logic |
-| `scripts/model_bench.py`, `scripts/model_params.py` | the model bench and its parameter extraction |
+| `scripts/model_bench.py`, `scripts/model_params.py` | the model bench (`model`, with its whole-macro reference, and `model_blocks`, the block decks alone) and its parameter extraction |
+| `scripts/block_supply.py` | supply current by block, from a scratch copy of the core with a tap in each block's supply |
 | `scripts/sweep.sh`, `scripts/sweep_table.py` | the model sweep and its table |
 | `scripts/flow.sh`, `scripts/flow_figures.py`, `flow/` | the calibration logic's OpenROAD flow, its constraints and its figures |
 | `scripts/logic_bench.sh` | the logic testbench's runner |

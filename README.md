@@ -23,6 +23,8 @@ PALCAP is a 16-word by 16-bit radiation-tolerant SRAM macro on SKY130 for a spac
 
 ## Results
 
+The periphery's second pass (one read term, a delay line that runs only in reads, an early read wordline and a long-channel control block) came after the run that the table below names, so the table describes the first-pass periphery. The datasheet's section "Power and read timing" gives the second pass's figures from `signoff sim` runs at commit 2d8b117, and the open list holds what it still misses.
+
 Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit 90eb212, with the extracted array and cells and the schematic periphery. That run ended in SIGNOFF PASS for both `signoff/palcap.toml` and `signoff/palcap_array.toml`, and all four planted faults were caught. It took 55.6 min of wall time and 307.9 min of CPU on 8 cores, against targets of 60 and 180 min; the CPU target is missed, and the wall time has been over 60 min in earlier runs, as `signoff/pending` records. The whole table is left in `build/signoff/palcap/spec/table.md`. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure of the specification with its source, whether it was taken before or after calibration, and its run, together with the timed model, its sweep and the plots.
 
 | Figure | Limit | tt | ss | ff | sf | fs |

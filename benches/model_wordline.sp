@@ -413,7 +413,8 @@ cq15 q15 0 20f
 .control
 save v(vdd) v(clk) v(wl0) v(rbl) v(rblb) v(xsar.sl) v(xsar.sr)
 * The step ceiling of 20 ps puts several points on the split's ramp; 100 ps moved the slope by 7%.
-tran 5p 8n 0 20p
+* The window is 6 ns, because a 3 ns window ended before the replica's sense nodes reached 400 mV at ss.
+tran 5p 11n 0 20p
 let vh = v(vdd)[0] / 2
 
 let clk_t = 0

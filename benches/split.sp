@@ -116,6 +116,7 @@ if locked lt 0.5
   echo Error: calibration did not lock, so this run is void
 end
 
+* The split run stops before the last read's clock falls, so it times the wordline against SAE only.
 * read wordline held until SAE has isolated the sense nodes, at 90% of VDD on both,
 * and precharge kept off until the wordline is under 10% of VDD
 let wordline_hold = 1
@@ -123,13 +124,6 @@ let precharge_gap = 1
 let v_high = 1.8 * vh
 let v_low = 0.2 * vh
 let t = 30e-9 + (start + 0) * 20e-9
-let wl_low_t = 0
-let pre_t = 0
-meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
-meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
-if pre_t - wl_low_t lt precharge_gap
-  let precharge_gap = pre_t - wl_low_t
-end
 let sae_high_t = 0
 let wl_high_t = 0
 meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
@@ -138,13 +132,6 @@ if wl_high_t - sae_high_t lt wordline_hold
   let wordline_hold = wl_high_t - sae_high_t
 end
 let t = 30e-9 + (start + 1) * 20e-9
-let wl_low_t = 0
-let pre_t = 0
-meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
-meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
-if pre_t - wl_low_t lt precharge_gap
-  let precharge_gap = pre_t - wl_low_t
-end
 let sae_high_t = 0
 let wl_high_t = 0
 meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
@@ -347,6 +334,5 @@ echo sense_split_mv = $&sense_split_mv
 echo replica_split_mv = $&replica_split_mv
 echo replica_sense_mv = $&replica_sense_mv
 echo wordline_hold_ps = $&wordline_hold_ps
-echo precharge_gap_ps = $&precharge_gap_ps
 .endc
 .end

@@ -466,7 +466,7 @@ def idle_checks(idles):
     return lines + [""]
 
 
-def timing_margins(pattern):
+def timing_margins(pattern, precharge=True):
     """Control lines that time the read wordline's fall against SAE, and every wordline's fall against precharge."""
     lines = ["* read wordline held until SAE has isolated the sense nodes, at 90% of VDD on both,",
              "* and precharge kept off until the wordline is under 10% of VDD",
@@ -477,14 +477,15 @@ def timing_margins(pattern):
     for index, (kind, word, _) in enumerate(pattern):
         if kind not in ("r", "w"):
             continue
-        lines += [f"let t = {edge(0):g}e-9 + (start + {index}) * {PERIOD_NS:g}e-9",
-                  "let wl_low_t = 0",
-                  "let pre_t = 0",
-                  f"meas tran wl_low_t when v(xcore.wl{word})=$&v_low fall=1 td=$&t",
-                  "meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t",
-                  "if pre_t - wl_low_t lt precharge_gap",
-                  "  let precharge_gap = pre_t - wl_low_t",
-                  "end"]
+        lines.append(f"let t = {edge(0):g}e-9 + (start + {index}) * {PERIOD_NS:g}e-9")
+        if precharge:
+            lines += ["let wl_low_t = 0",
+                      "let pre_t = 0",
+                      f"meas tran wl_low_t when v(xcore.wl{word})=$&v_low fall=1 td=$&t",
+                      "meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t",
+                      "if pre_t - wl_low_t lt precharge_gap",
+                      "  let precharge_gap = pre_t - wl_low_t",
+                      "end"]
         if kind == "r":
             lines += ["let sae_high_t = 0",
                       "let wl_high_t = 0",
@@ -520,7 +521,8 @@ def split_deck():
              "  echo Error: calibration did not lock, so this run is void",
              "end",
              "",
-             *timing_margins(pattern),
+             "* The split run stops before the last read's clock falls, so it times the wordline against SAE only.",
+             *timing_margins(pattern, precharge=False),
              "* splits at the SAE edge of each read, on the bitlines and on the sense nodes",
              "let split = 10",
              "let sense = 10",
@@ -564,7 +566,6 @@ def split_deck():
               "echo replica_split_mv = $&replica_split_mv",
               "echo replica_sense_mv = $&replica_sense_mv",
               "echo wordline_hold_ps = $&wordline_hold_ps",
-              "echo precharge_gap_ps = $&precharge_gap_ps",
               ".endc",
               ".end"]
     return lines
@@ -760,7 +761,8 @@ def model_wordline_deck():
               ".control",
               "save v(vdd) v(clk) v(wl0) v(rbl) v(rblb) v(xsar.sl) v(xsar.sr)",
               "* The step ceiling of 20 ps puts several points on the split's ramp; 100 ps moved the slope by 7%.",
-              f"tran 5p {first + 3:g}n 0 20p",
+              "* The window is 6 ns, because a 3 ns window ended before the replica's sense nodes reached 400 mV at ss.",
+              f"tran 5p {first + 6:g}n 0 20p",
               "let vh = v(vdd)[0] / 2",
               "",
               "let clk_t = 0",

@@ -109,3 +109,6 @@ The second delay line returns to rest in parallel and leaks 1 nA at ff instead o
 
 ## Long channels that raised the power over its row
 With every PMOS that is off in hold drawn at 0.25 um, and the timed ones widened to keep their edges, the leak bench gave 0.071 uA at ff in two hold states (`signoff sim` at commit 6fb2fef). The same sizes in the latches, decoder, amplifiers and write drivers raised the power at tt from 364.8 to 426.9 uW, over the 400 uW row (`.ci/run` of a clone of 6fb2fef), because the wider long-channel pull-ups add gate capacitance that switches in every cycle. Those four blocks went back to their first-pass sizes, together with the leak bench, whose two-state deck sets initial conditions on the new amplifiers' nodes. The control block and the delay line keep their long channels.
+
+## Timing measures outside their runs
+In the clean-clone run of commit 6fb2fef the split bench gave no value at any point, because its new precharge measure looked for PRE_N's fall after the last read, and the run stops before that clock falls. The split bench now times only the wordline against SAE, and the macro bench, which runs past its last falling edge, keeps the precharge gap. The model's wordline deck also gave no value at ss in that run, because its 3 ns window ended before the replica's sense nodes reached 400 mV. The window is now 6 ns, and `signoff sim` of model_blocks at ss then locked code 7.

@@ -10,7 +10,7 @@ vref vref 0 {vdd}
 rref vref 0 1meg
 
 * clock, 50 MHz, high phase first
-vclk clk_src 0 pulse(0 {vdd} 29.95n 100p 100p 9.9n 20n 27)
+vclk clk_src 0 pulse(0 {vdd} 29.95n 100p 100p 9.9n 20n 23)
 xdrv_clk clk_src clk vdrv 0 palcap_buf
 
 * macro
@@ -89,7 +89,7 @@ save v(clk) v(ready) v(fail) v(code0) v(code1) v(code2) v(code3) v(vref) i(vvdd)
 * stop once the stimulus has played its last access
 stop when v(done_a) > 0.5
 * a 500 ps ceiling on the step, because the default ceiling of one print step makes the run ten times longer
-tran 100p 550n 0 500p
+tran 100p 470n 0 500p
 let vh = v(vref)[0] / 2
 let errors = 0
 let access = 0
@@ -125,13 +125,13 @@ else
 if cal_cycles ne code + 2
   let errors = errors + 256
 end
-let last = start + 5
+let last = start + 1
 
 * wordlines: exactly the addressed one rises in the high phase of every access
 * The tables hold the addressed row of each cycle, 16 for none, and 17 where only row 0 may rise.
 * compose reads a value list with negative numbers as subtractions, so the codes stay positive.
-compose wl_before values 16 0
-compose wl_pattern values 0 1 0 1 0 1
+compose wl_before values 1 0
+compose wl_pattern values 1 0
 let cycle = 0
 while cycle le last
   if cycle lt 2
@@ -165,9 +165,9 @@ while cycle le last
 end
 
 * sense enable: it fires in every read of the pattern, and never in a write or an idle cycle
-compose sae_pattern values 0 0 1 1 1 1
+compose sae_pattern values 1 1
 let cycle = 0
-while cycle lt 6
+while cycle lt 2
   let t = 30e-9 + (start + cycle) * 20e-9
   let t_end = t + 10e-9
   meas tran sae_level max v(xcore.sae) from=$&t to=$&t_end
@@ -186,22 +186,21 @@ let v_low = 0.2 * vh
 let t = 30e-9 + (start + 0) * 20e-9
 let wl_low_t = 0
 let pre_t = 0
-meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
+meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
 meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
 if pre_t - wl_low_t lt precharge_gap
   let precharge_gap = pre_t - wl_low_t
+end
+let sae_high_t = 0
+let wl_high_t = 0
+meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
+meas tran wl_high_t when v(xcore.wl1)=$&v_high fall=1 td=$&t
+if wl_high_t - sae_high_t lt wordline_hold
+  let wordline_hold = wl_high_t - sae_high_t
 end
 let t = 30e-9 + (start + 1) * 20e-9
 let wl_low_t = 0
 let pre_t = 0
-meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
-meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
-if pre_t - wl_low_t lt precharge_gap
-  let precharge_gap = pre_t - wl_low_t
-end
-let t = 30e-9 + (start + 2) * 20e-9
-let wl_low_t = 0
-let pre_t = 0
 meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
 meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
 if pre_t - wl_low_t lt precharge_gap
@@ -211,51 +210,6 @@ let sae_high_t = 0
 let wl_high_t = 0
 meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
 meas tran wl_high_t when v(xcore.wl0)=$&v_high fall=1 td=$&t
-if wl_high_t - sae_high_t lt wordline_hold
-  let wordline_hold = wl_high_t - sae_high_t
-end
-let t = 30e-9 + (start + 3) * 20e-9
-let wl_low_t = 0
-let pre_t = 0
-meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
-meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
-if pre_t - wl_low_t lt precharge_gap
-  let precharge_gap = pre_t - wl_low_t
-end
-let sae_high_t = 0
-let wl_high_t = 0
-meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
-meas tran wl_high_t when v(xcore.wl1)=$&v_high fall=1 td=$&t
-if wl_high_t - sae_high_t lt wordline_hold
-  let wordline_hold = wl_high_t - sae_high_t
-end
-let t = 30e-9 + (start + 4) * 20e-9
-let wl_low_t = 0
-let pre_t = 0
-meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
-meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
-if pre_t - wl_low_t lt precharge_gap
-  let precharge_gap = pre_t - wl_low_t
-end
-let sae_high_t = 0
-let wl_high_t = 0
-meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
-meas tran wl_high_t when v(xcore.wl0)=$&v_high fall=1 td=$&t
-if wl_high_t - sae_high_t lt wordline_hold
-  let wordline_hold = wl_high_t - sae_high_t
-end
-let t = 30e-9 + (start + 5) * 20e-9
-let wl_low_t = 0
-let pre_t = 0
-meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
-meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
-if pre_t - wl_low_t lt precharge_gap
-  let precharge_gap = pre_t - wl_low_t
-end
-let sae_high_t = 0
-let wl_high_t = 0
-meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
-meas tran wl_high_t when v(xcore.wl1)=$&v_high fall=1 td=$&t
 if wl_high_t - sae_high_t lt wordline_hold
   let wordline_hold = wl_high_t - sae_high_t
 end
@@ -263,10 +217,10 @@ let wordline_hold_ps = wordline_hold * 1e12
 let precharge_gap_ps = precharge_gap * 1e12
 
 * reads: value at the end of the cycle, and time of every bit's flip
-compose read_offset values 2 3 4 5
-compose q_expect values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+compose read_offset values 0 1
+compose q_expect values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
 let read = 0
-while read lt 4
+while read lt 2
   let t = 30e-9 + (start + read_offset[read]) * 20e-9
   let t_clk = t - 2e-9
   let t_end = t + 18e-9
@@ -307,7 +261,7 @@ echo code = $&code
 echo cal_cycles = $&cal_cycles
 echo wordline_hold_ps = $&wordline_hold_ps
 echo precharge_gap_ps = $&precharge_gap_ps
-echo reads_planned = 4
+echo reads_planned = 2
 echo reads_timed = $&reads_timed
 echo access_ns = $&access_ns
 echo errors = $&errors

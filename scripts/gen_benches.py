@@ -62,10 +62,12 @@ def demo_schedule():
 
 
 def reference_schedule():
-    """Two words written after calibration and read back twice, for the model's reference."""
-    before = [(1, "w", 0, CHECKER[1])]
-    pattern = [("w", 0, CHECKER[0]), ("w", 1, CHECKER[1])]
-    pattern += [("r", 0, CHECKER[0]), ("r", 1, CHECKER[1])] * 2
+    """Both words written before reset and each read once after READY, for the model's reference.
+
+    The run costs a whole-macro cycle for every access, so the reference reads only what it times.
+    """
+    before = [(0, "w", 1, CHECKER[0]), (1, "w", 0, CHECKER[1])]
+    pattern = [("r", 1, CHECKER[0]), ("r", 0, CHECKER[1])]
     return before, pattern
 
 

@@ -46,7 +46,7 @@ class Schedule(unittest.TestCase):
             gen_benches.held_data([("w", 0, 0x5555), ("i", 0, None)], 1)
 
     def test_every_read_flips_q(self):
-        for schedule in (gen_benches.macro_schedule, gen_benches.split_schedule):
+        for schedule in (gen_benches.macro_schedule, gen_benches.split_schedule, gen_benches.reference_schedule):
             before, pattern = schedule()
             for start in (4, gen_benches.NOMINAL_START, 2 + gen_benches.CAL_CYCLES_MAX):
                 gen_benches.check_schedule(gen_benches.nominal_steps(before, pattern, start))

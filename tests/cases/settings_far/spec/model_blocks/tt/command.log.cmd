@@ -1,0 +1,1 @@
+cd . && bash -c 'python3 scripts/model_bench.py'

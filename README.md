@@ -113,6 +113,13 @@ The change cuts a macro run by about a quarter and a split run by half, which is
 
 The model bench, the logic testbench, the flow and two more faults came with commit e963cfe, whose `make test` took 65.9 min of wall time and 352.9 min of CPU. In that run the specification's rows took 52.5 min and the faults check 13.1 min. The model bench ran its block decks in about 4 min a corner under load, and at tt its whole-macro reference as well (14 min in all), and signoff started it only once the first macro run had ended, 36 min into the rows, so it finished last. The faults check reruns the model bench at all five corners for delay_input_long, again with the reference at tt, and the logic testbench for cal_margin_dropped. The `make test` of commit 90eb212, whose circuits and benches differ from e963cfe's only in the model's clock-to-SAE deck (now on the macro's 20 ns cycle), took 55.6 min of wall time and 307.9 min of CPU, with 44.3 min of rows and 11.2 min of faults, and printed the same figures as e963cfe's run except the model's access at ss, ff, sf and fs, which moved by 1 ps. The project's CI at commit 511176c took 67.3 min and 378.6 min, so the wall time sits close to its target and follows the machine's load. The macro bench's budget, the CPU time and the wall time of `make test` stand in `signoff/pending` with their figures.
 
+You can check a faster solver setting against the strict one (`method=gear`) before you keep it. Run `signoff run` on each configuration once with each setting, each into its own output folder, and then compare the folders:
+
+    python3 scripts/compare_settings.py --strict gear=DIR --setting trap=DIR [--setting NAME=DIR ...] [--config signoff/palcap_array.toml] [--out FILE]
+    python3 scripts/run_costs.py DIR [--config FILE] [--out FILE]
+
+`compare_settings.py` compares every figure of every run log and every row value of `spec/values.csv`, at every corner, and prints a Markdown table. A setting agrees only when each figure is within the tolerance that `TOLERANCES` gives it from the bench's own resolution, no figure is missing on either side, and every row passes or fails as it does with the strict setting. It exits with 0 when every setting agrees, 1 on a disagreement, and 2 when a folder, a values file or a log is missing or cannot be read, or when signoff has not finished with a folder. `run_costs.py` prints the elapsed time of each bench's runs by corner, taken from the times at which each run's files were written.
+
 ### Replica path
 
 Both amplifiers take their bitlines through 1 um PMOS pass devices until SAE rises, and then decide on the split that their sense nodes hold. A read bitline falls by 2 to 3 mV each picosecond, and a sense node follows it through the pass device's on-resistance into the latch's gate and drain capacitance, so it trails its bitline by roughly the slope times that time constant, about 200 mV at SAE. The replica's latch devices are 6 um wide for a low skew sigma against the data amplifiers' 2 um, so its sense nodes lag a little more (208 mV against 191 mV at tt, 85 C). The replica passes once its sense-node split exceeds its skew, and the state machine adds one step. The data amplifiers therefore see at least the replica's sense-node split at lock, and the bitlines carry the lag on top, which is why calibration locks with 400 to 830 mV on the bitlines. The split bench prints all four splits at the SAE edge of the reads after lock.

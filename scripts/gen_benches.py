@@ -2,8 +2,10 @@
 """Write the macro, split and leak decks from one access schedule."""
 
 import argparse
+from dataclasses import dataclass
 from pathlib import Path
 
+import hold_levels
 from generated import write_or_check
 
 PERIOD_NS = 20.0
@@ -584,25 +586,313 @@ def checkerboard_ic(array):
     return lines
 
 
+# leak bench hold states, each with the clock stopped low and CAL low
+@dataclass(frozen=True)
+class HoldState:
+    enable: int
+    write: int
+    address: int
+    data: int
+    code: int
+    stored: tuple
+    q: int
+    ok: int
+
+
+CHECKERBOARD = tuple(CHECKER[row % 2] for row in range(16))
+INVERSE_CHECKERBOARD = tuple(word ^ 0xFFFF for word in CHECKERBOARD)
+HOLD_STATES = (
+    HoldState(0, 0, 0b0000, 0x0000, 0b1000, CHECKERBOARD, 0x0000, 0),
+    HoldState(1, 1, 0b1111, 0xFFFF, 0b0111, INVERSE_CHECKERBOARD, 0xFFFF, 1),
+    HoldState(1, 0, 0b1010, 0x5A5A, 0b1000, CHECKERBOARD, 0xAAAA, 1),
+)
+# the state whose pending read the clock-high run lets through
+HIGH_CLOCK_STATE = 3
+LEAK_PINS = ["en", "we", "cal"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(16)] + [f"code{i}" for i in range(4)]
+LEAK_RAILS = {"vdd": 1, "vdrv": 1, "vdd_array": 1, "vss": 0, "0": 0}
+LEAK_STOP_NS = 40
+LEAK_WINDOW_NS = (20, 40)
+CLOCK_RISE_NS = 5
+# nodes in each list variable of the deck's control block
+NODE_LIST_SIZE = 40
+
+
+def hold_pins(state):
+    """Pin levels of a hold state, the clock included."""
+    pins = {"clk": 0, "cal": 0, "en": state.enable, "we": state.write}
+    pins.update({f"a{i}": (state.address >> i) & 1 for i in range(4)})
+    pins.update({f"d{i}": (state.data >> i) & 1 for i in range(16)})
+    pins.update({f"code{i}": (state.code >> i) & 1 for i in range(4)})
+    return pins
+
+
+def hold_seeds(state):
+    """Output latches of the amplifiers, which nothing else decides in hold."""
+    seeds = {}
+    for bit in range(16):
+        level = (state.q >> bit) & 1
+        seeds[f"xsa{bit}.hold"] = level
+        seeds[f"xsa{bit}.holdb"] = 1 - level
+    # the replica amplifier drives OK from hold's complement
+    seeds["xsar.hold"] = 1 - state.ok
+    seeds["xsar.holdb"] = state.ok
+    return seeds
+
+
+def array_levels(state):
+    """Cell nodes by the extracted array's flat names."""
+    levels = {}
+    for row in range(16):
+        for column in range(16):
+            bit = (state.stored[row] >> column) & 1
+            levels[f"xarray.xr{row}_xc{column}_q"] = bit
+            levels[f"xarray.xr{row}_xc{column}_qb"] = 1 - bit
+    return levels
+
+
+def split_supply_core():
+    """The core's instances at the top level, with the array and replica column on vdd_array."""
+    body = []
+    for line in (ROOT / "cells" / "palcap_core.spice").read_text().splitlines():
+        if line.startswith((".subckt", ".ends", "* palcap_core")):
+            continue
+        words = line.split()
+        if words and words[0] in ("xarray", "xreplica"):
+            if words[-3] != "VDD":
+                raise SystemExit(f"{words[0]} in palcap_core.spice no longer takes VDD third from last")
+            line = " ".join(words[:-3] + ["vdd_array"] + words[-2:])
+        body.append(line)
+    return body
+
+
+def leak_drivers():
+    return [f"xdrv_{pin} in_{pin} {pin} vdrv 0 palcap_buf" for pin in ["clk"] + LEAK_PINS]
+
+
+def hold_nodes():
+    """Starting levels of every node in each state, and the levels that the netlist defines."""
+    cells = hold_levels.subcircuits(sorted((ROOT / "cells").glob("palcap_*.spice")))
+    devices = hold_levels.flatten(leak_drivers() + split_supply_core(), cells, skip={"palcap_array"})
+    starts = []
+    defined = []
+    for state in HOLD_STATES:
+        fixed = dict(LEAK_RAILS)
+        fixed.update({f"in_{pin}": level for pin, level in hold_pins(state).items()})
+        fixed.update(hold_seeds(state))
+        levels = hold_levels.resolve(devices, fixed)
+        start = hold_levels.start_levels(devices, levels)
+        levels.update(array_levels(state))
+        start.update(array_levels(state))
+        starts.append(start)
+        defined.append(levels)
+
+    # netlist order by block, the array last
+    order = [node for _, drain, gate, source in devices for node in (drain, gate, source)]
+    order = list(dict.fromkeys(order + list(array_levels(HOLD_STATES[0]))))
+    order.remove("0")
+    blocks = list(dict.fromkeys(node_block(node) for node in [""] + order))
+    order.sort(key=lambda node: blocks.index(node_block(node)))
+    nodes = {node: tuple(start[node] for start in starts) for node in order}
+    return nodes, [{node: levels[node] for node in order if node in levels} for levels in defined]
+
+
+def node_block(node):
+    """The block instance that holds a node, or "" for a net between blocks."""
+    return node.split(".")[0] if "." in node else ""
+
+
+def block_label(block):
+    if block.startswith("xdrv_"):
+        return "input drivers"
+    return block or "nets between blocks"
+
+
+def level_expression(levels):
+    """A level in each state, as an expression of the state parameters."""
+    if all(levels):
+        return "{vdd}"
+    if not any(levels):
+        return "0"
+    chosen = "+".join(f"state{index + 1}" for index, level in enumerate(levels) if level)
+    return f"{{({chosen})*vdd}}" if "+" in chosen else f"{{{chosen}*vdd}}"
+
+
+def hold_state_text(state):
+    level = ("low", "high")
+    stored = "checkerboard" if state.stored == CHECKERBOARD else "inverse checkerboard"
+    return (f"EN {level[state.enable]}, WE {level[state.write]}, A {state.address:04b}, D 0x{state.data:04X}, "
+            f"code {state.code:04b}, {stored}, Q 0x{state.q:04X}, OK {level[state.ok]}")
+
+
+def chunks(items, size):
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
+def state_selection(number):
+    return [f"alterparam state{index + 1}={int(index + 1 == number)}" for index in range(len(HOLD_STATES))]
+
+
+def node_list_lines(name, nodes):
+    """The nodes as list variables of the control block, one line each, and the words that expand them."""
+    parts = chunks(list(nodes), NODE_LIST_SIZE)
+    lines = [f"set {name}_{index + 1} = ( {' '.join(part)} )" for index, part in enumerate(parts)]
+    return lines, " ".join(f"${name}_{index + 1}" for index in range(len(parts)))
+
+
+def level_check_lines(name, defined):
+    """Lines that print an error for every defined node that ends on the wrong side of VDD/2."""
+    lines = []
+    for level, side, wrong in ((1, "high", "lt"), (0, "low", "gt")):
+        nodes = [node for node, value in defined.items() if value == level]
+        list_lines, words = node_list_lines(f"{name}_{side}", nodes)
+        lines += [*list_lines,
+                  f"foreach node {words}",
+                  "  if length(v($node)) gt 0",
+                  "    let found = found + 1",
+                  "  end",
+                  f"  if v($node)[last] {wrong} vh",
+                  f"    echo Error: $node ended {'low' if level else 'high'} in {name}",
+                  "  end",
+                  "end"]
+
+    # A missing vector gives only a warning, so the nodes found are counted.
+    return ["let found = 0", *lines,
+            f"if found ne {len(defined)}",
+            f"  echo Error: only $&found of the {len(defined)} defined nodes of {name} are in the circuit",
+            "end"]
+
+
+def state_lines(number, defined):
+    start, stop = LEAK_WINDOW_NS
+    name = f"state{number}"
+    lines = ["", f"* {name}"]
+    if number > 1:
+        lines += [*state_selection(number), "reset"]
+    lines += [f"tran 1n {LEAK_STOP_NS}n uic",
+              "let vh = v(vdd)[0] / 2",
+              "let last = length(time) - 1",
+              f"meas tran {name}_supply avg i(vvdd) from={start}n to={stop}n",
+              f"meas tran {name}_array avg i(varray) from={start}n to={stop}n",
+              f"let total_ua = -{name}_supply * 1e6",
+              f"let array_ua = {name}_array * 1e6",
+              "let periphery_ua = total_ua - array_ua",
+              f"echo {name}_array_ua = $&array_ua",
+              f"echo {name}_periphery_ua = $&periphery_ua",
+              f"echo {name}_total_ua = $&total_ua"]
+    if number == 1:
+        lines.append('set idle = "$&total_ua"')
+    else:
+        lines += ["if total_ua gt $idle", '  set idle = "$&total_ua"', "end"]
+    lines += ["", "* levels at the end", *level_check_lines(name, defined)]
+    return lines
+
+
+def high_clock_lines():
+    state = HOLD_STATES[HIGH_CLOCK_STATE - 1]
+    row = state.address
+    word = state.stored[row]
+    start, stop = LEAK_WINDOW_NS
+    ones = [str(bit) for bit in range(16) if (word >> bit) & 1]
+    zeros = [str(bit) for bit in range(16) if not (word >> bit) & 1]
+    return ["",
+            f"* clock-high run, a read of word {row} from state {HIGH_CLOCK_STATE}",
+            *state_selection(HIGH_CLOCK_STATE),
+            "alterparam raise_clock=1",
+            "reset",
+            "* The 100 ps ceiling keeps the read's edges on several time points.",
+            f"tran 10p {LEAK_STOP_NS}n 0 100p uic",
+            "let vh = v(vdd)[0] / 2",
+            "* A measure that finds no crossing leaves its time at 0, which fails the check below.",
+            "let clock_t = 0",
+            "let sae_t = 0",
+            "let wordline_t = 0",
+            "meas tran clock_t when v(clk)=$&vh rise=1",
+            "meas tran sae_t when v(sae)=$&vh rise=1",
+            f"meas tran wordline_t when v(wl{row})=$&vh fall=1",
+            "if sae_t le clock_t or wordline_t le clock_t",
+            f"  echo Error: the read of word {row} in the clock-high run did not finish",
+            "end",
+            f"foreach bit {' '.join(ones)}",
+            f"  meas tran q_end find v(q$bit) at={stop}n",
+            "  if q_end lt vh",
+            "    echo Error: Q$bit did not read 1 in the clock-high run",
+            "  end",
+            "end",
+            f"foreach bit {' '.join(zeros)}",
+            f"  meas tran q_end find v(q$bit) at={stop}n",
+            "  if q_end gt vh",
+            "    echo Error: Q$bit did not read 0 in the clock-high run",
+            "  end",
+            "end",
+            f"meas tran high_supply avg i(vvdd) from={start}n to={stop}n",
+            "let high_clock_ua = -high_supply * 1e6",
+            "echo high_clock_ua = $&high_clock_ua"]
+
+
 def leak_deck():
+    nodes, defined = hold_nodes()
+    pins = [hold_pins(state) for state in HOLD_STATES]
+    read = HOLD_STATES[HIGH_CLOCK_STATE - 1]
     lines = ["PALCAP hold leakage bench",
              "* Written by scripts/gen_benches.py; edit the script, not this deck.",
              "",
-             *supplies(ramp=False), "",
-             "* clock stopped low, every input low",
-             "vstill still 0 0",
-             "xdrv_clk still clk vdrv 0 palcap_buf",
-             *[f"xdrv_{name} still {name} vdrv 0 palcap_buf" for name in ["en", "we", "cal"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(16)] + [f"code{i}" for i in range(4)]],
-             "", *core_instance(), "",
-             "* stored checkerboard",
-             "* Every cell starts from a set state, because a symmetric cell ramped from 0 V can sit at VDD/2 and",
-             "* draw crowbar current that no real cell would. The nodes carry the extracted array's flat names."]
-    lines += checkerboard_ic("xcore.xarray")
-    lines += ["",
-              ".tran 100p 60n",
-              ".meas tran idle_current avg i(vvdd) from=40n to=60n",
-              ".meas tran idle_ua param='-idle_current * 1e6'",
-              ".end"]
+             "* supplies",
+             "vvdd vdd 0 {vdd}",
+             "vvdrv vdrv 0 {vdd}",
+             "vvss vss 0 0",
+             "* array and replica column, measured on their own",
+             "varray vdd vdd_array 0",
+             "",
+             "* hold states, clock low and CAL low",
+             *[f"* state {index + 1}: {hold_state_text(state)}" for index, state in enumerate(HOLD_STATES)],
+             f"* The clock-high run raises the clock once in state {HIGH_CLOCK_STATE}, a read of word {read.address}"
+             f" (0x{read.stored[read.address]:04X}) that flips every bit of Q.",
+             f".param {' '.join(f'state{index + 1}={int(index == 0)}' for index in range(len(HOLD_STATES)))} raise_clock=0",
+             "",
+             "* clock",
+             f"vin_clk in_clk 0 pwl(0 0 {CLOCK_RISE_NS}n 0 {CLOCK_RISE_NS + 0.1:g}n {{raise_clock*vdd}})",
+             "",
+             "* inputs",
+             *[f"vin_{pin} in_{pin} 0 {level_expression(tuple(levels[pin] for levels in pins))}" for pin in LEAK_PINS],
+             *leak_drivers(),
+             "",
+             "* core, its instances at the top level",
+             ".include ../cells/palcap_array.spice",
+             ".include ../cells/palcap_replica.spice",
+             *split_supply_core(),
+             "* output loads",
+             *[f"cq{i} q{i} 0 20f" for i in range(16)],
+             "",
+             ".options klu",
+             "",
+             "* saved vectors",
+             "* The level checks look every node up by name, which is slow in a plot that also holds every",
+             "* internal and body node, so only the supply currents and the set nodes are saved.",
+             ".save vvdd#branch varray#branch",
+             *[".save " + " ".join(f"v({node})" for node in row) for row in chunks(list(nodes), 8)],
+             "",
+             "* starting levels",
+             "* Every node starts at its level in the state, and the runs skip the operating point, so no",
+             "* bistable node is left for a search to settle. The array's nodes carry the extracted array's",
+             "* flat names."]
+    label = None
+    for node, levels in nodes.items():
+        block = node_block(node)
+        if block_label(block) != label:
+            label = block_label(block)
+            lines.append(f"* {label}")
+        if block == "xarray":
+            if node.endswith("_q"):
+                lines.append(f".ic v({node})={level_expression(levels)} v({node}b)={level_expression(nodes[node + 'b'])}")
+        else:
+            lines.append(f".ic v({node})={level_expression(levels)}")
+
+    lines += ["", ".control"]
+    for number in range(1, len(HOLD_STATES) + 1):
+        lines += state_lines(number, defined[number - 1])
+    lines += ["", "* hold leakage, the largest state", "echo idle_ua = $idle"]
+    lines += high_clock_lines()
+    lines += [".endc", ".end"]
     return lines
 
 

@@ -1,5 +1,6 @@
 """Tests of the access schedule behind the macro and split decks."""
 
+import re
 import subprocess
 import sys
 import tempfile
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_benches  # noqa: E402
+import hold_levels  # noqa: E402
 
 
 class Schedule(unittest.TestCase):
@@ -155,10 +157,11 @@ class Decks(unittest.TestCase):
             (copy / "scripts").mkdir()
             (copy / "benches").mkdir()
             (copy / "cells").mkdir()
-            for script in ("scripts/gen_benches.py", "scripts/generated.py"):
+            for script in ("scripts/gen_benches.py", "scripts/generated.py", "scripts/hold_levels.py"):
                 (copy / script).write_text((ROOT / script).read_text())
-            # the wordline deck takes the core's instances from its netlist
-            (copy / "cells/palcap_core.spice").write_text((ROOT / "cells/palcap_core.spice").read_text())
+            # the wordline deck takes the core's instances from its netlist, and the leak deck reads every cell
+            for cell in (ROOT / "cells").glob("palcap_*.spice"):
+                (copy / "cells" / cell.name).write_text(cell.read_text())
             subprocess.run([sys.executable, str(copy / "scripts/gen_benches.py")], check=True, capture_output=True)
             deck = copy / "benches/macro.sp"
             text = deck.read_text()
@@ -168,10 +171,6 @@ class Decks(unittest.TestCase):
             done = subprocess.run([sys.executable, str(copy / "scripts/gen_benches.py"), "--check"], capture_output=True, text=True)
             self.assertNotEqual(done.returncode, 0)
             self.assertIn("macro.sp", done.stderr)
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class ComposedTables(unittest.TestCase):
@@ -212,3 +211,146 @@ class ComposedTables(unittest.TestCase):
         # A negative value after another value is read as a subtraction, the trap the codes avoid
         found = self.lengths(["compose trap values 16 -2 3"])
         self.assertEqual(found["trap"], 2)
+
+
+INVERTER = """* inv
+.subckt inv A Y VDD VSS
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends inv
+.subckt nand A B Y VDD VSS
+xn1 Y A mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xn2 mid B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xp2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ $ continued
+.ends nand
+"""
+
+
+class HoldLevels(unittest.TestCase):
+    """The static resolver behind the leak deck's starting levels."""
+
+    def devices(self, top):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cells.spice"
+            path.write_text(INVERTER)
+            cells = hold_levels.subcircuits([path])
+        return hold_levels.flatten(top, cells)
+
+    def test_small_netlist_resolves(self):
+        print("hold levels: inverter chain, cross-coupled pair and NAND stack")
+        devices = self.devices(["x1 a b vdd 0 inv", "x2 b c vdd 0 inv",
+                                "x3 p pb vdd 0 inv", "x4 pb p vdd 0 inv",
+                                "x5 c a y vdd 0 nand", "c1 y 0 1f"])
+        levels = hold_levels.resolve(devices, {"vdd": 1, "0": 0, "a": 0, "p": 1})
+        self.assertEqual({node: levels[node] for node in ("b", "c", "pb", "y")}, {"b": 1, "c": 0, "pb": 0, "y": 1})
+        self.assertNotIn("x5.mid", levels)
+        start = hold_levels.start_levels(devices, levels)
+        self.assertEqual(start["x5.mid"], 0)
+        self.assertEqual(set(start), {node for device in devices for node in device[1:]})
+
+    def test_threshold_drop_gives_no_level(self):
+        devices = self.devices(["x1 a b vdd 0 inv", "xpass b vdd c 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15", "x2 c d vdd 0 inv"])
+        with self.assertRaisesRegex(hold_levels.LevelError, "gates without a level: c"):
+            hold_levels.resolve(devices, {"vdd": 1, "0": 0, "a": 0})
+
+    def test_unknown_node_raises(self):
+        devices = self.devices(["x1 a b vdd 0 inv"])
+        with self.assertRaisesRegex(hold_levels.LevelError, "not in the netlist: xsa0.hold"):
+            hold_levels.resolve(devices, {"vdd": 1, "0": 0, "a": 0, "xsa0.hold": 1})
+
+    def test_contradiction_raises(self):
+        devices = self.devices(["x1 a b vdd 0 inv", "x2 b a vdd 0 inv"])
+        with self.assertRaisesRegex(hold_levels.LevelError, "both levels"):
+            hold_levels.resolve(devices, {"vdd": 1, "0": 0, "a": 1, "b": 1})
+
+    def test_garbled_netlist_raises(self):
+        cases = [(["x1 a b vdd inv"], "ports"), (["x1 a b vdd 0 buf"], "no subcircuit buf"),
+                 (["r1 a b 1k"], "not a MOSFET"), (["xm a b c sky130_fd_pr__nfet_01v8 w=1"], "not 4")]
+        for top, message in cases:
+            with self.subTest(top=top[0]), self.assertRaisesRegex(hold_levels.LevelError, message):
+                self.devices(top)
+        with self.assertRaisesRegex(hold_levels.LevelError, "0 or 1"):
+            hold_levels.resolve(self.devices(["x1 a b vdd 0 inv"]), {"vdd": 1, "0": 0, "a": 0.5})
+
+
+class LeakStates(unittest.TestCase):
+    """The leak deck's hold states on the macro's own cells."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("leak states: resolving the three hold states")
+        cls.nodes, cls.defined = gen_benches.hold_nodes()
+
+    def test_every_node_starts_at_a_level(self):
+        for levels in self.nodes.values():
+            self.assertEqual(len(levels), len(gen_benches.HOLD_STATES))
+            self.assertTrue(set(levels) <= {0, 1})
+        self.assertNotIn("0", self.nodes)
+
+    def test_hold_levels_of_known_nodes(self):
+        expect = {"sae": (0, 0, 0), "wlen": (0, 0, 0), "wl10": (0, 0, 0), "pre_n": (0, 0, 0), "bl3": (1, 1, 1),
+                  "en_l": (0, 1, 1), "we_l": (0, 1, 0), "q0": (0, 1, 0), "q1": (0, 1, 1), "ok": (0, 1, 1),
+                  "xarray.xr10_xc0_q": (1, 0, 1), "xarray.xr10_xc0_qb": (0, 1, 0)}
+        for node, levels in expect.items():
+            self.assertEqual(self.nodes[node], levels, node)
+            for state, level in enumerate(levels):
+                self.assertEqual(self.defined[state][node], level, node)
+
+    def test_deck_skips_the_operating_point(self):
+        deck = gen_benches.leak_deck()
+        runs = [line for line in deck if line.startswith("tran ")]
+        self.assertEqual(len(runs), len(gen_benches.HOLD_STATES) + 1)
+        self.assertTrue(all(line.endswith(" uic") for line in runs))
+        self.assertFalse([line for line in deck if line.split()[:1] in (["op"], [".op"])])
+        ics = {node for line in deck if line.startswith(".ic ") for node in re.findall(r"v\(([^)]+)\)", line)}
+        self.assertEqual(ics, set(self.nodes))
+
+
+class LeakControl(unittest.TestCase):
+    """The leak deck's state runs, on a load whose current each state sets."""
+
+    def run_states(self, loads, defined):
+        print(f"leak control: loads of {loads} ohm")
+        states = len(gen_benches.HOLD_STATES)
+        loads = list(loads) + [loads[-1]] * (states - len(loads))
+        resistance = "+".join(f"state{index + 1}*{load}" for index, load in enumerate(loads))
+        deck = ["leak control check",
+                f".param vdd=1.8 {' '.join(f'state{index + 1}={int(index == 0)}' for index in range(states))}",
+                "vvdd vdd 0 {vdd}", "varray vdd vdd_array 0", f"rload vdd_array mid {{{resistance}}}", "rlow mid 0 1meg",
+                "cmid mid 0 1f", ".ic v(vdd)={vdd} v(vdd_array)={vdd} v(mid)=0", ".control"]
+        for number in range(1, states + 1):
+            deck += gen_benches.state_lines(number, defined)
+        deck += ["echo idle_ua = $idle", ".endc", ".end", ""]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "control.sp"
+            path.write_text("\n".join(deck))
+            result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
+        values = {}
+        for line in result.stdout.splitlines():
+            words = line.split()
+            if len(words) == 3 and words[1] == "=":
+                values[words[0]] = float(words[2])
+        self.assertIn("idle_ua", values, result.stdout + result.stderr)
+        return values, [line for line in result.stdout.splitlines() if line.startswith("Error:")]
+
+    def test_largest_state_is_reported_in_either_order(self):
+        defined = {"vdd": 1, "mid": 0}
+        for loads in ((1e6, 3e6), (3e6, 1e6)):
+            values, errors = self.run_states(loads, defined)
+            self.assertEqual(errors, [])
+            self.assertAlmostEqual(values["idle_ua"], 1.8 / (min(loads) + 1e6) * 1e6, places=4)
+            self.assertAlmostEqual(values["idle_ua"], max(values[f"state{n}_total_ua"] for n in (1, 2, 3)))
+
+    def test_node_on_the_wrong_side_is_an_error(self):
+        _, errors = self.run_states((1e6,), {"vdd": 1, "mid": 1})
+        self.assertEqual(errors[:1], ["Error: mid ended low in state1"])
+
+    def test_missing_node_is_an_error(self):
+        _, errors = self.run_states((1e6,), {"vdd": 1, "gone": 0})
+        self.assertIn("Error: only 1 of the 2 defined nodes of state1 are in the circuit", errors)
+
+
+if __name__ == "__main__":
+    unittest.main()

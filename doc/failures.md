@@ -112,3 +112,9 @@ With every PMOS that is off in hold drawn at 0.25 um, and the timed ones widened
 
 ## Timing measures outside their runs
 In the clean-clone run of commit 6fb2fef the split bench gave no value at any point, because its new precharge measure looked for PRE_N's fall after the last read, and the run stops before that clock falls. The split bench now times only the wordline against SAE, and the macro bench, which runs past its last falling edge, keeps the precharge gap. The model's wordline deck also gave no value at ss in that run, because its 3 ns window ended before the replica's sense nodes reached 400 mV. The window is now 6 ns, and `signoff sim` of model_blocks at ss then locked code 7.
+
+## Hold leakage bench printed no figure
+The first run of the three-state leak bench kept the largest supply current in a vector made by `let`. Such a vector belongs to the plot that is current when it is made, so after the next state's transient it could no longer be found, and `idle_ua` was printed without a value, which failed the run. The largest current is now kept in a control variable made by `set`, which outlives the plots.
+
+## Hold leakage bench over its CPU budget
+Once it printed a figure, the leak bench took 237 s of CPU at ff against a budget of 180 s, although its four transients took only 36 s. Most of the rest went to the level checks, which look up about 1,200 nodes by name in each state, in a plot that held every node and every body node of the macro. The deck now saves only the supply currents and the nodes that it sets, and the whole run at ff takes 70 s of CPU.

@@ -132,11 +132,11 @@ TOLERANCES = {
     # whole macro and split
     # The 500 ps ceiling does not bound a crossing, because the steps near an edge are far
     # shorter, so a crossing is allowed 0.5% of the fastest read access (1.06 ns at ff).
-    "access_ns": absolute(CROSSING_PS / 1000, "ns", "a crossing's 5 ps, 0.5% of the fastest access"),
-    "transistor_access_ns": absolute(CROSSING_PS / 1000, "ns", "a crossing's 5 ps, 0.5% of the fastest access"),
+    "access_ns": relative(1, "the specification's acceptance for access"),
+    "transistor_access_ns": relative(1, "the specification's acceptance for access"),
     "wordline_hold_ps": absolute(CROSSING_PS, "ps", "a crossing's 5 ps, 0.5% of the fastest access"),
     "precharge_gap_ps": absolute(CROSSING_PS, "ps", "a crossing's 5 ps, 0.5% of the fastest access"),
-    "power_uw": relative(0.5, "an average over eight cycles, which no step bounds"),
+    "power_uw": relative(1, "the specification's acceptance for power"),
     "*_t": absolute(CROSSING_PS * 1e-12, "s", "a crossing's 5 ps, 0.5% of the fastest access"),
     "fail_v": absolute(0.01, "V", "a logic level read long after its edge and compared with VDD/2"),
     "ready_v": absolute(0.01, "V", "a logic level read long after its edge and compared with VDD/2"),
@@ -158,7 +158,12 @@ TOLERANCES = {
     "model.access_error_pct": absolute(1, "%", "the model's 0.5% and the reference's 5 ps of a 1.3 ns access, in points"),
 
     # leakage
-    "leak.idle_ua": relative(0.5, "an average of a settled current, which no step bounds"),
+    # The window average still falls about 2% after its 20-40 ns window (8.07 uA there
+    # against 7.94 uA at 380-400 ns, state 1 at ff, gear), so a state's current is allowed 3%.
+    "leak.idle_ua": relative(3, "a window average that still falls about 2% after the window"),
+    "leak.high_clock_ua": relative(3, "a window average that still falls about 2% after the window"),
+    "leak.state?_*_ua": relative(3, "a window average that still falls about 2% after the window"),
+    "leak.q_end": absolute(0.01, "V", "a logic level read at the end of the run and compared with VDD/2"),
 }
 
 

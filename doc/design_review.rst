@@ -177,3 +177,33 @@ Once the whole macro worked in schematic at every corner, the macro as built and
      - Moderate
      - The pull-ups on the wordline's path are widened with their length, and the delay line's input section keeps code 0's latency.
      - The macro bench's lock code at every corner and the project's row ``model_lock_code``.
+
+Fourth round: verification cost
+-------------------------------
+
+The second pass's landing was read again with a clean-clone CI run of commit 2c2571b and the datasheet's read waveforms, and the plan for the third pass was read by one reviewer who had the specification, the plan, the netlists and the waveforms. The findings F4, F5 and F7 concern the verification and are worked here; F1 to F3 and F6 concern the third pass on the periphery and are worked with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F4
+     - Trapezoidal integration with xtrtol = 2 cut a macro run at tt from 2,188 to 1,248 s, but with only the macro and split runs changed and the leak bench fixed, ``make test`` would still take about 200 min of CPU against 180, and the setting counts only where every bench and corner reproduces the strict run. Stopping the split bench at its first read would drop the read that gives each column its other polarity.
+     - Serious (run time)
+     - The split bench keeps both reads. The solver setting is compared with the strict gear run in every row at every corner of both configurations, and the fastest one that agrees is kept. The model's whole-macro reference is shortened to two writes and one read of each word, and no planted fault reruns it. The budget stays at 180 min.
+     - ``scripts/compare_settings.py`` and the comparison table in the verification notes; ``make test`` prints its CPU and wall time, and ``scripts/run_costs.py`` gives each bench's time.
+   * - F5
+     - With CLK high after a read, about 85 um of 0.15 um PMOS in the control block, latches, amplifiers and delay line are off with full VDD across them, 3 to 6.5 uA at ff, and the bench had never taken the clock stopped low as the hold state.
+     - Serious (stretch row)
+     - Hold is the clock stopped low with no access under way, and the datasheet says so. The leak bench also prints the current with the clock stopped high after a read, as information.
+     - The leak bench at ff in three clock-low states (``state1_total_ua`` to ``state3_total_ua``, ``idle_ua``), with ``high_clock_ua`` printed.
+   * - F7
+     - At ff the leak bench took 16 min of CPU in CI (gmin and source stepping, then a first operating point with 0.87 A of supply current) before its transient settled, and a bistable node left to that search can settle in either state.
+     - Moderate
+     - Each of the three states starts from initial conditions on every latch and storage node, with ``uic``, so no operating point is searched for. A node that ends on the other side of VDD/2 from where it was set is an error.
+     - The leak bench at ff, with its CPU in the bench table; the hold-state tests in ``tests/test_gen_benches.py``.

@@ -49,6 +49,27 @@ While READY is low the state machine holds CAL high, which forces a read of the 
 
 The lock codes and cycles were printed by the macro bench in `.ci/run` at commit 90eb212 (and the same at e963cfe and 81836ed), with the extracted array and cells and the schematic periphery. The ss and sf corners take high resistance and capacitance, the ff and fs corners low.
 
+### Hold
+
+The macro holds its data with the clock stopped low and no access under way: CLK low, CAL low, every input steady, the input latches open, precharge on and every wordline and SAE low. Q keeps the last word read. A clock stopped high is not a hold state, because the input latches are closed on an access and its wordline, or its write drivers, stay on for as long as the clock is high.
+
+The leak bench (`benches/leak.sp`) sets three such states from initial conditions on every latch and storage node (input latches, the amplifiers' output latches, control, delay line, array and replica column), so that no operating-point search runs, and it fails when a node ends on the other side of VDD/2 from where it was set. The hold leakage is the largest of the three.
+
+| State | EN, WE | A | D | Lock code | Array | Q |
+|---|---|---|---|---|---|---|
+| 1 | low, low | 0000 | 0x0000 | 1000 | checkerboard | 0x0000 |
+| 2 | high, high | 1111 | 0xFFFF | 0111 | inverse checkerboard | 0xFFFF |
+| 3 | high, low | 1010 | 0x5A5A | 1000 | checkerboard | 0xAAAA |
+
+| State | Array | Periphery | Total |
+|---|---|---|---|
+| 1 | 0.0038 uA | 7.88 uA | 7.88 uA |
+| 2 | | | 5.28 uA |
+| 3 | | | 6.52 uA |
+| clock stopped high after a read of word 10 (information) | | | 8.24 uA |
+
+These figures are from `signoff sim signoff/palcap.toml leak --corner ff` at commit 67129de (1.95 V, 85 C, extracted array, gear). Each is the average supply current from 20 to 40 ns after the start; a 400 ns run of state 1 gave 7.94 uA from 380 to 400 ns, so the figure is settled to about 2%. The stretch row's 1 uA at ff is missed, as `signoff/pending` records; at tt the largest state takes 0.051 uA.
+
 ### Calibration logic
 
 The state machine is `rtl/palcap_cal.sv`, mapped to sky130_fd_sc_hd by the stock OpenROAD flow (`make flow`, `scripts/flow.sh`). It runs on the falling edge of CLK, synchronises the release of RST_N with two flip-flops, and gates its outputs with RST_N so that they are defined while reset is held. The flow times it at 50 MHz at ss_n40C_1v44 and ff_n40C_1v95 with a 5% derate. OK must arrive within 6 ns of the rising edge, which leaves margin over the slowest replica read (2.7 ns at ss), and the outputs are budgeted to settle 4 ns before the next rising edge. At ss_100C_1v40 the routed block left 0.99 ns of setup slack, against 0.25 ns at ss_n40C_1v44, so the flow uses the cold corner.
@@ -245,7 +266,7 @@ Every figure is at the corner's process and its resistor and MIM corner. Rows wi
 | logic_setup | worst setup slack of the routed calibration logic at 50 MHz | at least 0 ns | 0.2519 ns | ss_n40C_1v44, 5% derate | routed netlist | | CI |
 | logic_hold | worst hold slack of the routed calibration logic | at least 0 ns | 0.1705 ns | ff_n40C_1v95, 5% derate | routed netlist | | CI |
 | logic_route | router rule and antenna violations | 0 | 0 | | routed layout | | CI |
-| hold_leakage (stretch) | supply current with the clock stopped | at most 1 uA at ff | 8.71 uA, missed | ff | extracted | none, code held at 0 | CI |
+| hold_leakage (stretch) | largest supply current of three hold states, clock stopped low | at most 1 uA at ff | 7.88 uA, missed | ff | extracted | none, lock code set in each state | leak bench, commit 67129de |
 
 The read SNM is smallest at sf. The critical charge and its ratio are lowest at ff and fs, the two corners with low MIM capacitance. The hold leakage misses its stretch limit because the idle periphery still uses minimum channels.
 

@@ -541,6 +541,7 @@ def report(strict, settings, comparisons):
     rows = [comparison for comparison in comparisons if comparison.section == "row"]
     verdicts = [comparison for comparison in comparisons if comparison.section == "verdict"]
     lines = [f"## Settings against {strict_name}", "",
+             "This comparison was written by `scripts/compare_settings.py`; run it again rather than edit it.",
              f"The strict setting {strict_name} was read from `{strict_folder}`, and "
              + ", ".join(f"{name} from `{folder}`" for name, folder in settings) + ".",
              "A figure is a line `name = number` of a run's log, and a row value is a line of the output's `spec/values.csv`.",

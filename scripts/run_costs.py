@@ -116,6 +116,7 @@ def table(output, runs, corners):
     bench, total = largest_bench(runs)
     span = (max(run.end for run in runs) - min(run.start for run in runs)) / 60
     lines = [f"## Run time of {Path(output).resolve().name}", "",
+             "This table was written by `scripts/run_costs.py`; run it again rather than edit it.",
              f"The longest bench is {bench}, with {minutes(total)} min over its runs.",
              "Each time is the elapsed time of one run of a single-threaded ngspice, which stands for its CPU time. "
              "It leaves out signoff's own work before and after each run, such as writing the netlists and reading the logs. "

@@ -118,3 +118,6 @@ The first run of the three-state leak bench kept the largest supply current in a
 
 ## Hold leakage bench over its CPU budget
 Once it printed a figure, the leak bench took 237 s of CPU at ff against a budget of 180 s, although its four transients took only 36 s. Most of the rest went to the level checks, which look up about 1,200 nodes by name in each state, in a plot that held every node and every body node of the macro. The deck now saves only the supply currents and the nodes that it sets, and the whole run at ff takes 70 s of CPU.
+
+## Trapezoidal integration that moved a lock code
+Trapezoidal integration, which cut the CPU of the specification's rows from 244.5 to 177.5 min (162.0 min with xtrtol = 2), was tried in place of gear on every bench at every corner at commit 2f6b889. The macro runs kept their lock codes, but the split bench locked one step higher at tt and 85 C (8 against 7), and with xtrtol = 2 one step lower at tt and -40 C (7 against 8), which moved the bitline split at SAE by 73 and 108 mV. There the replica amplifier decides close to its threshold, so the integration method alone tips the calibration. The replica's skew in the offset bench moved by up to 4.3 mV as well. Gear integration was kept for every bench; the comparison is in the verification notes.

@@ -34,23 +34,23 @@ module palcap_model_reference_stim (
     pins = 22'b0000000000000000000000;
     done = 1'b0;
 
-    // apply the accesses before reset, 8 ns ahead of their edges
-    #21.7 pins = 22'b1110001010101010101010;
+    // apply the accesses before reset, at the falling edge ahead of each
+    #20 pins = 22'b1110001010101010101010;
     #20 pins = 22'b1100000101010101010101;
     #20 pins = 22'b0000000000000000000000;
 
-    // play the pattern from READY, 2 ns after each falling edge
+    // play the pattern from READY, which rises at a falling edge, at each falling edge
     @(posedge ready);
     $display("model_reference: READY at %0.1f ns, code %0d, fail %0d", $realtime, {code[3], code[2], code[1], code[0]}, fail);
     $fflush;
-    #1.7 pins = 22'b1010000000000000000000;
+    pins = 22'b1010000000000000000000;
     $display("model_reference: %0.1f ns, read word 1, data 5555", $realtime);
     $fflush;
-    @(negedge clk) #1.7 pins = 22'b1000000000000000000000;
+    @(negedge clk) pins = 22'b1000000000000000000000;
     $display("model_reference: %0.1f ns, read word 0, data AAAA", $realtime);
     $fflush;
     @(posedge clk) #19 done = 1'b1;
-    @(negedge clk) #1.7 pins = 22'b0000000000000000000000;
+    @(negedge clk) pins = 22'b0000000000000000000000;
   end
 
 endmodule

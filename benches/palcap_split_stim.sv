@@ -27,17 +27,17 @@ module palcap_split_stim (
     pins = 22'b0000000000000000000000;
     done = 1'b0;
 
-    // apply the accesses before reset, 8 ns ahead of their edges
-    #21.7 pins = 22'b1110001010101010101010;
+    // apply the accesses before reset, at the falling edge ahead of each
+    #20 pins = 22'b1110001010101010101010;
     #20 pins = 22'b1100000101010101010101;
     #20 pins = 22'b0000000000000000000000;
 
-    // play the pattern from READY, 2 ns after each falling edge
+    // play the pattern from READY, which rises at a falling edge, at each falling edge
     @(posedge ready);
-    #1.7 pins = 22'b1010000000000000000000;
-    @(negedge clk) #1.7 pins = 22'b1000000000000000000000;
+    pins = 22'b1010000000000000000000;
+    @(negedge clk) pins = 22'b1000000000000000000000;
     @(posedge clk) #9 done = 1'b1;
-    @(negedge clk) #1.7 pins = 22'b0000000000000000000000;
+    @(negedge clk) pins = 22'b0000000000000000000000;
   end
 
 endmodule

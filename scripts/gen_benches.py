@@ -14,7 +14,12 @@ PERIOD_NS = 20.0
 WL_NONE = 16
 WL_ROW0_MAY_RISE = 17
 FIRST_EDGE_NS = 30.0
-SETUP_NS = 8.0
+# d_cosim's output delay, after which a pin that the stimulus sets reaches its bridge
+COSIM_DELAY_NS = 0.3
+# Pins change at each falling edge, so that their events fall in the falling edge's burst of
+# time points and not 2 ns later in a burst of their own (9% fewer time points in the macro
+# bench at tt); the setup before the next rising edge is then the low phase less that delay.
+SETUP_NS = PERIOD_NS / 2 - COSIM_DELAY_NS
 CHECKER = (0x5555, 0xAAAA)
 # the checkerboard read after which the macro bench holds an idle cycle
 IDLE_AFTER_WORD = 7
@@ -172,24 +177,24 @@ def stimulus(name, before, pattern, done_after_ns, progress=False):
              f"    pins = {idle};",
              "    done = 1'b0;",
              "",
-             "    // apply the accesses before reset, 8 ns ahead of their edges"]
+             "    // apply the accesses before reset, at the falling edge ahead of each"]
     now = 0.0
     idle_at = None
     for cycle, kind, word, data in before:
-        at = edge(cycle) - SETUP_NS - 0.3
+        at = edge(cycle) - SETUP_NS - COSIM_DELAY_NS
         lines.append(f"    #{at - now:g} pins = {width}'b{access_bits(kind, word, data)};")
         now = at
         idle_at = at + PERIOD_NS
     lines += [f"    #{idle_at - now:g} pins = {idle};",
               "",
-              "    // play the pattern from READY, 2 ns after each falling edge",
+              "    // play the pattern from READY, which rises at a falling edge, at each falling edge",
               "    @(posedge ready);"]
     if progress:
         lines.append(f'    $display("{name}: READY at %0.1f ns, code %0d, fail %0d", $realtime, {{code[3], code[2], code[1], code[0]}}, fail);')
         lines.append("    $fflush;")
     for index, (kind, word, data) in enumerate(pattern):
-        wait = "#1.7" if index == 0 else "@(negedge clk) #1.7"
-        lines.append(f"    {wait} pins = {width}'b{access_bits(kind, word, data)};")
+        wait = "" if index == 0 else "@(negedge clk) "
+        lines.append(f"    {wait}pins = {width}'b{access_bits(kind, word, data)};")
         if progress:
             if kind == "i":
                 lines.append(f'    $display("{name}: %0.1f ns, idle cycle", $realtime);')
@@ -198,7 +203,7 @@ def stimulus(name, before, pattern, done_after_ns, progress=False):
                 lines.append(f'    $display("{name}: %0.1f ns, {action} word {word}, data {data:04X}", $realtime);')
             lines.append("    $fflush;")
     lines += [f"    @(posedge clk) #{done_after_ns:g} done = 1'b1;",
-              f"    @(negedge clk) #1.7 pins = {idle};",
+              f"    @(negedge clk) pins = {idle};",
               "  end",
               "",
               "endmodule"]
@@ -221,7 +226,7 @@ def logic_lines(name):
              "alogic_in [clk rst_n ok] [clk_d rst_n_d ok_d] logic_in",
              ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
              f"alogic [clk_d rst_n_d ok_d] [{digital}] logic",
-             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/palcap_{name}_stim.vvp\"] delay=300p",
+             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/palcap_{name}_stim.vvp\"] delay={COSIM_DELAY_NS * 1000:g}p",
              f"alogic_out [{digital}] [{bridged}] logic_out",
              ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p",
              "* logic outputs buffered on the logic supply",

@@ -23,26 +23,27 @@ PALCAP is a 16-word by 16-bit radiation-tolerant SRAM macro on SKY130 for a spac
 
 ## Results
 
-The periphery's second pass (one read term, a delay line that runs only in reads, an early read wordline and a long-channel control block) came after the run that the table below names, so the table describes the first-pass periphery. The datasheet's section "Power and read timing" gives the second pass's figures from `signoff sim` runs at commit 2d8b117, and the open list holds what it still misses.
-
-Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit 90eb212, with the extracted array and cells and the schematic periphery. That run ended in SIGNOFF PASS for both `signoff/palcap.toml` and `signoff/palcap_array.toml`, and all four planted faults were caught. It took 55.6 min of wall time and 307.9 min of CPU on 8 cores, against targets of 60 and 180 min; the CPU target is missed, and the wall time has been over 60 min in earlier runs, as `signoff/pending` records. The whole table is left in `build/signoff/palcap/spec/table.md`. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure of the specification with its source, whether it was taken before or after calibration, and its run, together with the timed model, its sweep and the plots.
+Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit 572da75, with the extracted array and cells and the second-pass periphery (one read term, a delay line that runs only in reads, an early read wordline and a long-channel control block) as schematics. That run ended in SIGNOFF PASS for both `signoff/palcap.toml` and `signoff/palcap_array.toml`, and all four planted faults were caught. It took 43.9 min of wall time and 243.8 min of CPU on 8 cores, against targets of 40 and 180 min; both are missed, as `signoff/pending` records. The whole table is left in `build/signoff/palcap/spec/table.md`. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure of the specification with its source, whether it was taken before or after calibration, and its run, together with the timed model, its sweep and the plots.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | Wrong bits, whole macro (function_tt, function) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Lock code, calibration cycles | none | 9, 11 | 6, 8 | 10, 12 | 7, 9 | 8, 10 |
+| Lock code, calibration cycles | none | 8, 10 | 8, 10 | 8, 10 | 7, 9 | 8, 10 |
 | Timed reads | 32 planned | 32 | 32 | 32 | 32 | 32 |
-| Read access, CLK to slowest Q | at most 8 ns | 1.329 ns | 2.705 ns | 1.064 ns | 2.313 ns | 2.085 ns |
-| Supply power, alternating reads and writes | at most 400 uW at tt | 356.2 uW | 222.0 uW | 444.6 uW (not a row) | 212.9 uW | 233.7 uW |
-| Bitline split at SAE, worst column, 1.45 V, -40 and 85 C | at least 100 mV | 453.9, 357.0 mV | 440.8, 380.6 mV | 484.4, 407.1 mV | 548.4, 464.1 mV | 362.2, 311.6 mV |
-| Split on the sense nodes, worst data amplifier, -40 and 85 C | none | 226.7, 227.9 mV | 212.9, 253.4 mV | 242.9, 264.3 mV | 199.3, 267.6 mV | 211.8, 221.5 mV |
-| Hold leakage, clock stopped (stretch) | at most 1 uA at ff | | | 8.71 uA, missed | | |
-| Model access against the transistors (model_access; model against extracted) | within 15% at tt | 1.175% | | | | |
-| Model lock code (model_lock_code, the project's; model) | 2 to 12 | 9 | 6 | 10 | 6 | 8 |
-| Logic testbench failures (logic_bench; model and RTL in Icarus) | 0 | 0 | | | | |
+| Read access, CLK to slowest Q | at most 8 ns | 1.4911 ns | 3.343 ns | 1.172 ns | 3.0549 ns | 2.426 ns |
+| Supply power, alternating reads and writes | at most 400 uW at tt | 366.22 uW | 240.69 uW | 449.23 uW (not a row) | 237.58 uW | 235.89 uW |
+| Wordline's hold above 90% of VDD after SAE passes 90% (wordline_hold, the project's) | at least 0 ps | 128 ps | 214 ps | 89 ps | 56 ps | 204 ps |
+| Wordline under 10% of VDD before precharge turns on (precharge_gap, the project's) | at least 0 ps | 386.6 ps | 837.6 ps | 309.8 ps | 804 ps | 634 ps |
+| Bitline split at SAE, worst column, 1.45 V, -40 and 85 C | at least 100 mV | 632.9, 366.6 mV | 562.5, 383.2 mV | 545.6, 409.7 mV | 724.9, 457.1 mV | 464.9, 358.2 mV |
+| Split on the sense nodes, worst data amplifier, -40 and 85 C | none | 272.2, 218.4 mV | 235.4, 236.2 mV | 217.3, 245.1 mV | 205.1, 229.0 mV | 246.8, 249.1 mV |
+| Lock code of the split bench, -40 and 85 C | none | 8, 7 | 8, 8 | 7, 7 | 7, 7 | 8, 8 |
+| Hold leakage, clock stopped low, largest of three hold states (stretch) | at most 1 uA at ff | | | 7.88 uA, missed | | |
+| Model access against the transistors (model_access; model against extracted) | within 15% at tt | 1.498% | | | | |
+| Model lock code (model_lock_code, the project's; model) | 2 to 12 | 8 | 7 | 8 | 6 | 8 |
+| Logic testbench failures (logic_bench; model and RTL in Icarus) | 0 | 0 of 42 cases | | | | |
 | Routed calibration logic, setup and hold slack, violations (routed netlist) | at least 0 ns, 0 | 0.2519 ns (ss_n40C_1v44), 0.1705 ns (ff_n40C_1v95), 0 | | | | |
 
-The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The rows from wrong bits to hold leakage are transistor figures of the macro, split and leak benches, which simulate Magic's extraction of the drawn array and cells with the schematic periphery and replica column; the model, logic and flow rows name their own source. The critical charge, ratio, read SNM, offset, skew, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and, for the drawn cells, in the sections below. All four planted faults were caught (669 s for the faults check of `signoff/palcap.toml` and 3 s for that of `signoff/palcap_array.toml`).
+The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The rows from wrong bits to hold leakage are transistor figures of the macro, split and leak benches, which simulate Magic's extraction of the drawn array and cells with the schematic periphery and replica column; the model, logic and flow rows name their own source. The critical charge, ratio, read SNM, offset, skew, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and in the datasheet. All four planted faults were caught (657 s for the faults check of `signoff/palcap.toml` and 4 s for that of `signoff/palcap_array.toml`).
 
 ### Drawn core
 
@@ -93,7 +94,13 @@ A strike must move a node by about VDD against a capacitor across the nodes, but
 
 ### Run time
 
-The whole-macro bench has about 3,250 MOSFETs and 17,636 equations, because the kit's models give every MOSFET three body nodes. The logic's bridges make ngspice cut its truncation-error tolerance from 7 to 1, and a looser setting moved the lock code at ss, ff, sf and fs (`doc/failures.md`), so the solver settings stay strict and the cost is cut in the schedules. The macro and split benches run the calibration logic and a generated pin stimulus in one Icarus top, which starts the pattern in the cycle after READY. The macro's inverse pass alternates each write with its read-back and carries the power window, and each run stops with `stop when` once the stimulus has played its last access.
+The whole-macro bench has about 3,250 MOSFETs and 17,636 equations, because the kit's models give every MOSFET three body nodes. The logic's bridges make ngspice cut its truncation-error tolerance from 7 to 1. An earlier trial of a looser truncation-error setting moved the lock code at ss, ff, sf and fs (the open list's macro_runtime row), so the cost was first cut in the schedules. The macro and split benches run the calibration logic and a generated pin stimulus in one Icarus top, which starts the pattern in the cycle after READY. The macro's inverse pass alternates each write with its read-back and carries the power window, and each run stops with `stop when` once the stimulus has played its last access.
+
+The results use gear integration (`method=gear bypass=1` in both configurations). Trapezoidal integration, with and without `xtrtol=2`, was compared with it on every bench at every corner of both configurations at commit 2f6b889, and [doc/verification.md](doc/verification.md) gives the runs and the tables. It cut the CPU of the specification's rows from 244.5 min to 177.5 min (162.0 min with `xtrtol=2`), and the macro kept its lock codes, calibration cycles and wrong bits at all five corners, with access and power within 0.6%. But each trapezoidal setting moved a lock code of the split bench at tt by one step, 7 to 8 at 85 C without `xtrtol` and 8 to 7 at -40 C with it, and the bitline split at SAE with it by 73 and 108 mV. Both moved the replica's skew in the offset bench by up to 4.3 mV, fifteen times that bench's tolerance, and with `xtrtol=2` the wordline's hold behind SAE fell by 12.6 ps and the precharge gap grew by 40 ps at ss. The calibration decides on the replica amplifier close to its threshold, so the integration method can move a lock code, and no bench that calibrates takes a faster setting; each other bench whose figures depend on the method moved at least one of them beyond its tolerance, and together they cost under 30 min of CPU. No bench sets options of its own.
+
+The next lever was the cost of a cycle ([doc/verification.md](doc/verification.md), section Cost of a cycle). With the strict settings a pattern cycle of the macro took about 350 accepted time points at tt: 171 in the 2.5 ns after the rising edge, 95 around the falling edge, 52 in a burst of their own where the stimulus changed the pins 1.7 ns after the falling edge, and 32 in the quiet stretches, where the 500 ps step ceiling sets the step. Since commit 572da75 the benches change the pins at the falling edge, which cut the accepted time points by 8.9% and the Newton iterations by 9.8% at tt, and gave the strict run's lock codes, calibration cycles and wrong bits at every corner. A 1 or 2 ns ceiling saved only 3 to 4% of the points, and a higher Newton limit nothing, because every rejected time point was a truncation-error rejection. What is left is the macro's own switching, at the tolerance that the bridges impose.
+
+The clean-clone run of `.ci/run` at commit 572da75 took 43.9 min of wall time and 243.8 min of CPU (260.4 min of CPU and 49.0 min of wall time at commit cf492c8, before the pins moved). [doc/verification/ci_costs.md](doc/verification/ci_costs.md), written by `scripts/run_costs.py` from that run's folder, gives each bench's runs by corner: the specification's rows took 32.7 min of wall time, with 134.4 min in the five macro runs, 45.4 min in the ten split runs and 26.1 min in the model's two benches, and the faults check took 11.0 min, most of it the model's block decks at five corners for delay_input_long. The five macro runs and the ten split runs alone come to 179.8 min, the whole budget, so `make test` cannot come within 180 min of CPU at the strict settings; the CPU and wall-time budgets stay in `signoff/pending` with their figures.
 
 The table compares the schedules on the same circuit (schematic cells with their estimated wire loads). The "before" runs are the benches of commit 232e919, the "after" runs those of commit cddcb2d, each started with `signoff sim signoff/palcap.toml BENCH --corner C` with `rusage all` added to a scratch copy of the deck. Up to nine runs shared the 8-core machine, and the CPU time is the user time of the whole command.
 

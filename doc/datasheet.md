@@ -28,26 +28,26 @@ You present A, D, WE and EN while CLK is low, and the macro samples them at the 
 | Parameter | Value | Conditions | Source |
 |---|---|---|---|
 | Clock frequency | 50 MHz | every corner | specification |
-| Read access, CLK rising to slowest Q at VDD/2 | 1.064 to 2.705 ns, at most 8 ns | five corners, after calibration | macro bench (Specification table) |
+| Read access, CLK rising to slowest Q at VDD/2 | 1.172 to 3.343 ns, at most 8 ns | five corners, after calibration | macro bench (Specification table) |
 | Input setup to CLK rising | not yet characterised | | see note |
 | Input hold after CLK rising | not yet characterised | | see note |
 | Q valid | from the read access time until the next read's access | | macro bench |
 
-Note that the setup and hold times of A, D, WE and EN have not been measured. The macro, split and demonstration testbenches change the inputs 1.7 ns after the falling edge of CLK and holds them through the following high phase, so the macro has been simulated with about 8 ns of setup and 10 ns of hold only. You should keep to those margins until a characterisation run exists.
+Note that the setup and hold times of A, D, WE and EN have not been measured. The macro, split and demonstration testbenches change the inputs 0.3 ns after the falling edge of CLK, with 100 ps edges, and hold them through the following high phase, so the macro has been simulated with about 9.6 ns of setup and 10.3 ns of hold only. You should keep to those margins until a characterisation run exists.
 
 ### Calibration
 
-While READY is low the state machine holds CAL high, which forces a read of the word on A in every cycle. The testbenches hold A at 0 and every other input low from reset release until READY rises, and you should do the same. At each falling edge the state machine samples the replica amplifier and steps the delay code. The first passing code is raised by one step and locked, and READY rises. Calibration takes the lock code plus two falling edges after reset release, which was 8 to 12 cycles at the five corners. If code 15 is the first to pass or no code passes, code 15 is locked and FAIL rises with READY. A new reset starts a new calibration.
+While READY is low the state machine holds CAL high, which forces a read of the word on A in every cycle. The testbenches hold A at 0 and every other input low from reset release until READY rises, and you should do the same. At each falling edge the state machine samples the replica amplifier and steps the delay code. The first passing code is raised by one step and locked, and READY rises. Calibration takes the lock code plus two falling edges after reset release, which was 9 or 10 cycles at the five corners. If code 15 is the first to pass or no code passes, code 15 is locked and FAIL rises with READY. A new reset starts a new calibration.
 
 | Corner | Process | VDD | Temperature | Lock code | Calibration cycles |
 |---|---|---|---|---|---|
-| tt | tt | 1.8 V | 27 C | 9 | 11 |
-| ss | ss | 1.45 V | -40 C | 6 | 8 |
-| ff | ff | 1.95 V | 85 C | 10 | 12 |
+| tt | tt | 1.8 V | 27 C | 8 | 10 |
+| ss | ss | 1.45 V | -40 C | 8 | 10 |
+| ff | ff | 1.95 V | 85 C | 8 | 10 |
 | sf | sf | 1.45 V | -40 C | 7 | 9 |
 | fs | fs | 1.45 V | 85 C | 8 | 10 |
 
-The lock codes and cycles were printed by the macro bench in `.ci/run` at commit 90eb212 (and the same at e963cfe and 81836ed), with the extracted array and cells and the schematic periphery. The ss and sf corners take high resistance and capacitance, the ff and fs corners low.
+The lock codes and cycles were printed by the macro bench in `.ci/run` at commit 572da75, with the extracted array and cells and the schematic periphery, and are the same as those of the strict run of the integration-method comparison at commit 2f6b889, before the benches' pins moved to the falling edge (the verification notes). The ss and sf corners take high resistance and capacitance, the ff and fs corners low.
 
 ### Hold
 
@@ -64,11 +64,11 @@ The leak bench (`benches/leak.sp`) sets three such states from initial condition
 | State | Array | Periphery | Total |
 |---|---|---|---|
 | 1 | 0.0038 uA | 7.88 uA | 7.88 uA |
-| 2 | | | 5.28 uA |
-| 3 | | | 6.52 uA |
+| 2 | 0.0038 uA | 5.27 uA | 5.28 uA |
+| 3 | 0.0038 uA | 6.51 uA | 6.52 uA |
 | clock stopped high after a read of word 10 (information) | | | 8.24 uA |
 
-These figures are from `signoff sim signoff/palcap.toml leak --corner ff` at commit 67129de (1.95 V, 85 C, extracted array, gear). Each is the average supply current from 20 to 40 ns after the start; a 400 ns run of state 1 gave 7.94 uA from 380 to 400 ns, so the figure is settled to about 2%. The stretch row's 1 uA at ff is missed, as `signoff/pending` records; at tt the largest state takes 0.051 uA.
+These figures are from the leak bench in `.ci/run` at commit 572da75 (1.95 V, 85 C, extracted array, gear integration). Each is the average supply current from 20 to 40 ns after the start; a 400 ns run of state 1 gave 7.94 uA from 380 to 400 ns, so the figure is settled to about 2%. The stretch row's 1 uA at ff is missed, as `signoff/pending` records; at tt the largest state took 0.051 uA (`signoff sim signoff/palcap.toml leak --corner tt` at commit 67129de).
 
 ### Calibration logic
 
@@ -103,24 +103,24 @@ The logic then locks the first passing code plus one, or 15 with FAIL. A strike 
 
 | Parameter | Deck | tt, 1.8 V, 27 C |
 |---|---|---|
-| t_offset, CLK to DLY at code 0 | `benches/model_sae.sp`: least-squares line through all 16 codes | 408.6 ps |
-| t_step | as above | 43.40 ps |
-| t_dly_sae, into 17 amplifiers | as above, mean of 16 codes | 205.0 ps |
-| t_sae_q, at 20 fF | as above, slower Q edge | 339.1 ps |
-| t_wordline, CLK to the wordline at the replica column | `benches/model_wordline.sp` (latches, control, decoder, extracted array, replica column) | 705.6 ps |
+| t_offset, CLK to DLY at code 0 | `benches/model_sae.sp`: least-squares line through all 16 codes | 496.8 ps |
+| t_step | as above | 48.34 ps |
+| t_dly_sae, into 17 amplifiers | as above, mean of 16 codes | 276.4 ps |
+| t_sae_q, at 20 fF | as above, slower Q edge | 343.6 ps |
+| t_wordline, CLK to the wordline at the replica column | `benches/model_wordline.sp` (latches, control, decoder, extracted array, replica column) | 854.7 ps |
 | I_cell, replica column with its bitline 150 mV down | `benches/model_cell.sp` | 79.22 uA |
-| C_bl, I_cell over the split's slope from 50 to 250 mV | `benches/model_wordline.sp` | 43.10 fF |
+| C_bl, I_cell over the split's slope from 50 to 250 mV | `benches/model_wordline.sp` | 43.13 fF |
 | t_lag, sense nodes behind the bitline split at the skew | as above | 93.8 ps |
 | skew of the replica amplifier | `benches/model_skew.sp` | 219.5 mV |
 | critical charge of the extracted cell | `benches/qcrit.sp` at the corner's own supply and temperature | 64.96 fC |
 
-The model bench (`scripts/model_bench.py`, the command bench `model`) runs these decks through signoff's header and netlist, runs the model in Icarus, and at tt runs a short whole-macro reference (`benches/model_reference.sp`: calibration, two writes and four timed reads) in transistors. The parameters were printed by the model bench in `.ci/run` at commit 90eb212. Those of `.ci/run` at commit e963cfe were the same except t_sae_q, 338.6 ps, taken then from a 10 ns cycle.
+The model bench (`scripts/model_bench.py`, the command bench `model`) runs these decks through signoff's header and netlist, runs the model in Icarus, and at tt runs a short whole-macro reference (`benches/model_reference.sp`: calibration, two writes and four timed reads) in transistors. The parameters were printed by the model bench in `.ci/run` at commit 572da75.
 
 | Figure | Model | Transistors | Row |
 |---|---|---|---|
-| Read access at tt | 1.343 ns | 1.3274 ns | model_access: 1.175%, at most 15% |
-| Lock code at tt | 9 | 9 | model_lock_code: 2 to 12 at every corner |
-| Calibration cycles at tt | 11 | 11 | |
+| Read access at tt | 1.504 ns | 1.4818 ns | model_access: 1.498%, at most 15% |
+| Lock code at tt | 8 | 8 | model_lock_code: 2 to 12 at every corner |
+| Calibration cycles at tt | 10 | 10 | |
 | Upset check | a strike 5% under the critical charge leaves the bit, 5% over flips it | | model_upset_check: 0 errors at every corner |
 
 ### Model sweep
@@ -193,13 +193,13 @@ A cycle reads when CAL is high, or when EN is high and WE low. That one term sta
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Wordline above 90% of VDD after SAE passes 90% (row wordline_hold) | 96.6 ps | 150 ps | 65.9 ps | 24 ps | 143 ps |
-| Wordline under 10% of VDD before PRE_N falls to 90% (row precharge_gap) | 387 ps | 838 ps | 308.7 ps | 796 ps | 629 ps |
+| Wordline above 90% of VDD after SAE passes 90% (row wordline_hold) | 128 ps | 214 ps | 89 ps | 56 ps | 204 ps |
+| Wordline under 10% of VDD before PRE_N falls to 90% (row precharge_gap) | 386.6 ps | 837.6 ps | 309.8 ps | 804 ps | 634 ps |
 | Lock code, calibration cycles | 8, 10 | 8, 10 | 8, 10 | 7, 9 | 8, 10 |
-| Read access | 1.494 ns | 3.35 ns | 1.174 ns | 3.065 ns | 2.431 ns |
-| Power, alternating reads and writes | 364.8 uW | 240.0 uW | 447.9 uW | 237.5 uW | 234.6 uW |
+| Read access | 1.4911 ns | 3.343 ns | 1.172 ns | 3.0549 ns | 2.426 ns |
+| Power, alternating reads and writes | 366.22 uW | 240.69 uW | 449.23 uW | 237.58 uW | 235.89 uW |
 
-These figures are from `signoff sim` runs of the macro bench at commit 2d8b117 (schematic periphery, extracted array), with 0 errors and 32 of 32 reads timed at every corner. The commits after it weaken the early end's pull-down from 1.0 to 0.42 um to hold the wordline longer behind SAE, so the clean-clone CI run gives the rows' final figures.
+These figures are from the macro bench in `.ci/run` at commit 572da75 (schematic periphery, extracted array), with 0 errors and 32 of 32 reads timed at every corner. The block figures below are from commit 2d8b117, before the early end's pull-down was weakened from 1.0 to 0.42 um to hold the wordline longer behind SAE; the total at tt has since risen from 364.8 to 366.22 uW.
 
 The supply power by block was taken over the macro bench's power window at tt with `scripts/block_supply.py`, which gives each block's supply a 1 mOhm tap in a scratch copy of the core. The blocks add up to the bench's own total in both runs.
 
@@ -240,11 +240,10 @@ Both rows are from `signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner t
 
 ## Specification
 
-Every figure is at the corner's process and its resistor and MIM corner. Rows without their own conditions run at each corner's supply and temperature, as listed under Calibration. The figures are listed in the order tt, ss, ff, sf, fs. Three runs made them:
+Every figure is at the corner's process and its resistor and MIM corner. Rows without their own conditions run at each corner's supply and temperature, as listed under Calibration. The figures are listed in the order tt, ss, ff, sf, fs. One run printed the table and another made the plot below:
 
-- CI: `.ci/run` (`make test`) on a clean clone of commit 90eb212, which ended in SIGNOFF PASS for `signoff/palcap.toml` and for `signoff/palcap_array.toml`. It printed the same figures as the run at commit e963cfe, except the model's access at ss, ff, sf and fs (1 ps later) and t_sae_q. For the rows that commit 81836ed's run also had, e963cfe's run printed the same figures (compared corner by corner for the macro bench, and by worst and best value for the other rows), since their circuits and benches did not change.
-- Plots: `make plots` at commit a7c5caf, which runs `signoff sim signoff/palcap.toml qcrit --corner C` and `signoff sim signoff/palcap.toml qcrit_ratio --corner C` at each corner.
-- Blocks: `signoff sim signoff/palcap.toml BENCH --corner C -j 2` for snm, offset and delay at commit a7c5caf, whose cells and benches are those of commit 81836ed.
+- CI: `.ci/run` (`make test`) on a clean clone of commit 572da75, which ended in SIGNOFF PASS for `signoff/palcap.toml` and for `signoff/palcap_array.toml`. `scripts/compare_settings.py` compared its figures with those of the strict run of the integration-method comparison at commit 2f6b889, whose circuits are the same and whose benches changed the pins 1.7 ns after the falling edge: every lock code and calibration cycle count, wrong-bit count and row outside the macro and split benches agreed, access and power agreed within 0.1%, and the bitline split within 1.7 mV; the precharge gap at sf moved by 10 ps, the wordline's hold at sf by 1.3 ps, and the split bench's bitline levels at SAE, on single columns, by up to 37 mV in common (ss, -40 C).
+- Plots: the critical-charge plot below, from `make plots` at commit a7c5caf, which runs `signoff sim signoff/palcap.toml qcrit --corner C` and `signoff sim signoff/palcap.toml qcrit_ratio --corner C` at each corner.
 
 "Extracted" means Magic's extraction of the drawn array and cells (capacitance only) with the schematic periphery, "schematic" the schematic cells.
 
@@ -252,21 +251,21 @@ Every figure is at the corner's process and its resistor and MIM corner. Rows wi
 |---|---|---|---|---|---|---|---|
 | function_tt | wrong bits, checkerboard and inverse over all 16 words | 0 | 0 | tt | extracted | after | CI |
 | function | wrong bits, as above | 0 | 0, 0, 0, 0, 0 | each corner | extracted | after | CI |
-| read_access | CLK to slowest Q | at most 8 ns | 1.329, 2.705, 1.064, 2.313, 2.085 ns | each corner, 32 of 32 reads timed | extracted | after | CI |
-| power | supply power, alternating reads and writes at 50 MHz, calibration logic excluded | at most 400 uW at tt | 356.2 uW at tt, and 222.0, 444.6, 212.9 and 233.7 uW at the other corners, which the row does not cover | each corner | extracted | after | CI |
-| bitline_split | smallest bitline split at sense enable, worst column | at least 100 mV | -40 C: 453.9, 440.8, 484.4, 548.4, 362.2 mV; 85 C: 357.0, 380.6, 407.1, 464.1, 311.6 mV | 1.45 V | extracted | after | CI |
-| qcrit | hold critical charge, worst node, state and polarity | at least 12 fC | 50.08, 54.73, 45.73, 53.79, 46.81 fC | 1.45 V, 85 C | extracted | none, cell alone | Plots |
-| qcrit_stretch (stretch) | as qcrit | at least 16 fC | as qcrit, met | 1.45 V, 85 C | extracted | none, cell alone | Plots |
-| qcrit_ratio | critical charge over that of palcap_cell_plain | at least 2 | 2.78, 3.15, 2.43, 3.17, 2.45 | 1.8 V, 27 C | extracted | none, cell alone | Plots |
-| read_snm_mean | read SNM, mean of 100 mismatch samples | at least 30 mV | -40 C: 309.2, 321.9, 296.6, 261.1, 350.7 mV; 85 C: 308.3, 324.7, 291.7, 260.8, 350.3 mV | 1.45 V | extracted cell (DC, so the drawn devices alone) | none, cell alone | Blocks |
-| read_snm_sigma | read SNM, sigma of 100 mismatch samples | at most 173.75 mV | -40 C: 7.55, 7.49, 7.58, 7.55, 7.62 mV; 85 C: 7.44, 7.40, 7.45, 7.50, 7.41 mV | 1.45 V | extracted cell | none, cell alone | Blocks |
-| read_snm_4sigma (goal) | mean minus 4 sigma | at least 30 mV | -40 C: 279.0, 291.9, 266.3, 230.9, 320.2 mV; 85 C: 278.6, 295.1, 262.0, 230.8, 320.7 mV | 1.45 V | extracted cell | none, cell alone | Blocks |
-| model_access | model read access against the transistors | at most 15% | 1.175% (model 1.343 ns, transistors 1.3274 ns) | tt | model against extracted | after | CI |
+| read_access | CLK to slowest Q | at most 8 ns | 1.4911, 3.343, 1.172, 3.0549, 2.426 ns | each corner, 32 of 32 reads timed | extracted | after | CI |
+| power | supply power, alternating reads and writes at 50 MHz, calibration logic excluded | at most 400 uW at tt | 366.22 uW at tt, and 240.69, 449.23, 237.58 and 235.89 uW at the other corners, which the row does not cover | each corner | extracted | after | CI |
+| bitline_split | smallest bitline split at sense enable, worst column | at least 100 mV | -40 C: 632.9, 562.5, 545.6, 724.9, 464.9 mV; 85 C: 366.6, 383.2, 409.7, 457.1, 358.2 mV | 1.45 V | extracted | after | CI |
+| qcrit | hold critical charge, worst node, state and polarity | at least 12 fC | 50.08, 54.73, 45.73, 53.79, 46.81 fC | 1.45 V, 85 C | extracted | none, cell alone | CI |
+| qcrit_stretch (stretch) | as qcrit | at least 16 fC | as qcrit, met | 1.45 V, 85 C | extracted | none, cell alone | CI |
+| qcrit_ratio | critical charge over that of palcap_cell_plain | at least 2 | 2.78, 3.15, 2.43, 3.17, 2.45 | 1.8 V, 27 C | extracted | none, cell alone | CI |
+| read_snm_mean | read SNM, mean of 100 mismatch samples | at least 30 mV | -40 C: 309.2, 321.9, 296.6, 261.1, 350.7 mV; 85 C: 308.3, 324.7, 291.7, 260.8, 350.3 mV | 1.45 V | extracted cell (DC, so the drawn devices alone) | none, cell alone | CI |
+| read_snm_sigma | read SNM, sigma of 100 mismatch samples | at most 173.75 mV | -40 C: 7.55, 7.49, 7.58, 7.55, 7.62 mV; 85 C: 7.44, 7.40, 7.45, 7.50, 7.41 mV | 1.45 V | extracted cell | none, cell alone | CI |
+| read_snm_4sigma (goal) | mean minus 4 sigma | at least 30 mV | -40 C: 279.0, 291.9, 266.3, 230.9, 320.2 mV; 85 C: 278.6, 295.1, 262.0, 230.8, 320.7 mV | 1.45 V | extracted cell | none, cell alone | CI |
+| model_access | model read access against the transistors | at most 15% | 1.498% (model 1.504 ns, transistors 1.4818 ns) | tt | model against extracted | after | CI |
 | logic_bench | failed cases of the logic testbench around the model and of the RTL's own testbench | 0 | 0 of 42 | | model and RTL in Icarus | the calibration itself | CI |
 | logic_setup | worst setup slack of the routed calibration logic at 50 MHz | at least 0 ns | 0.2519 ns | ss_n40C_1v44, 5% derate | routed netlist | | CI |
 | logic_hold | worst hold slack of the routed calibration logic | at least 0 ns | 0.1705 ns | ff_n40C_1v95, 5% derate | routed netlist | | CI |
 | logic_route | router rule and antenna violations | 0 | 0 | | routed layout | | CI |
-| hold_leakage (stretch) | largest supply current of three hold states, clock stopped low | at most 1 uA at ff | 7.88 uA, missed | ff | extracted | none, lock code set in each state | leak bench, commit 67129de |
+| hold_leakage (stretch) | largest supply current of three hold states, clock stopped low | at most 1 uA at ff | 7.88 uA, missed | ff | extracted | none, lock code set in each state | CI |
 
 The read SNM is smallest at sf. The critical charge and its ratio are lowest at ff and fs, the two corners with low MIM capacitance. The hold leakage misses its stretch limit because the idle periphery still uses minimum channels.
 
@@ -276,11 +275,11 @@ The project adds six rows, four for the blocks that calibration relies on and tw
 
 | Row | Figure | Limit | Value | Conditions | Source | Calibration | Run |
 |---|---|---|---|---|---|---|---|
-| sense_offset_sigma | input offset sigma of palcap_sense, 30 samples | at most 15 mV | 8.51, 8.24, 8.73, 8.07, 8.87 mV | 1.45 V, corner temperature | schematic | none, block alone | Blocks |
-| replica_skew | smallest skew of palcap_sense_replica toward the wrong answer, 30 samples | at least 120 mV | 143.4, 131.0, 170.5, 134.8, 157.4 mV | 1.45 V, corner temperature | schematic | none, block alone | Blocks |
-| delay_step | mean step of the sense-enable delay line | 35 to 50 ps at tt | 42.04 ps (400 ps at code 0, 1031 ps at code 15) | tt | schematic | none, block alone | Blocks |
+| sense_offset_sigma | input offset sigma of palcap_sense, 30 samples | at most 15 mV | 8.51, 8.24, 8.73, 8.07, 8.87 mV | 1.45 V, corner temperature | schematic | none, block alone | CI |
+| replica_skew | smallest skew of palcap_sense_replica toward the wrong answer, 30 samples | at least 120 mV | 143.4, 131.0, 170.5, 134.8, 157.4 mV | 1.45 V, corner temperature | schematic | none, block alone | CI |
+| delay_step | mean step of the sense-enable delay line | 35 to 50 ps at tt | 47.44 ps (361.4 ps at code 0, 1072.9 ps at code 15) | tt | schematic | none, block alone | CI |
 | cosim_cycles | falling edges from reset release to READY for a first pass at code 5 | exactly 8 | 8 | tt | RTL in Icarus through d_cosim | the calibration itself | CI |
-| model_lock_code | model's lock code from the corner's own block decks | 2 to 12 | 9, 6, 10, 6, 8 | each corner | model | the calibration itself | CI |
+| model_lock_code | model's lock code from the corner's own block decks | 2 to 12 | 8, 7, 8, 6, 8 | each corner | model | the calibration itself | CI |
 | model_upset_check | wrong results of the model's upset check | 0 | 0 at every corner | each corner | model | none | CI |
 
 ### Critical charge

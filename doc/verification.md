@@ -62,6 +62,42 @@ Both configurations keep `method=gear bypass=1`, and no bench sets its own optio
 
 The same reasoning holds for the drawn array's configuration, whose critical charge moved by up to 0.031 fC.
 
+## Cost of a cycle
+
+With gear integration kept, the next lever is what a simulated clock cycle costs: the time points of an idle cycle, the bridges' events and the step ceiling.
+
+### Runs
+
+Five ngspice runs of the macro bench at tt, each a scratch copy of the deck that `signoff sim signoff/palcap.toml macro --corner tt` wrote at commit f9521e7, with `rusage all` and a `wrdata` of every accepted time point added after `tran`. Runs A, B and C ran together, with a `signoff sim` of the model's block decks at tt beside them for 4 minutes, then D and E together, with the scratch model-deck runs below beside them for their first minutes, on the 8-core machine on 2026-12-25. Each varied one thing:
+
+| Run | Change | Accepted points (rejected) | Newton iterations | Analysis time | Lock code, cycles | Access | Power | Wordline hold, precharge gap |
+|---|---|---|---|---|---|---|---|---|
+| A | none (the deck as committed) | 26,081 (10,271) | 133,144 | 1,734.7 s | 8, 10 | 1.4909 ns | 366.097 uW | 128, 387 ps |
+| B | step ceiling 1 ns in place of 500 ps | 25,233 (10,345) | 131,213 | 1,691.5 s | 8, 10 | 1.4909 ns | 366.130 uW | 128, 387 ps |
+| C | step ceiling 2 ns | 24,938 (10,393) | 130,617 | 1,691.4 s | 8, 10 | 1.4909 ns | 366.152 uW | 128, 387 ps |
+| D | pins change at each falling edge, not 1.7 ns after it | 23,767 (9,119) | 120,113 | 1,614.3 s | 8, 10 | 1.4911 ns | 366.216 uW | 128, 386.6 ps |
+| E | `itl4=30` (Newton limit of a time point, default 10) | 26,081 (10,271) | 133,144 | 1,736.3 s | 8, 10 | 1.4909 ns | 366.097 uW | 128, 387 ps |
+
+In run A, matrix loading took 1,125.5 s of the analysis, factoring 318.2 s, truncation-error checks 85.5 s and solving 46.7 s. Run E gave every figure and every count of run A, so no time point of run A reached the Newton limit: its rejections are all truncation-error rejections.
+
+### Where the time points fall
+
+Over the 62 cycles of the pattern after calibration, run A took 349.5 accepted time points a cycle on average: 170.8 in the 2.5 ns after the rising edge (latches, decoder, wordline, bitlines, SAE and Q), 94.8 from 0.5 ns before to 1.9 ns after the falling edge (precharge and the latches opening), 51.9 from 1.9 to 3.5 ns after it, where the stimulus changed the pins and 29 bridge outputs ramp, and 31.9 in the 13.5 ns of the two quiet stretches, where the 500 ps ceiling sets the step. The idle cycle of the pattern took 173 points, a write about 270 and a read about 430.
+
+- The ceiling: the quiet stretches hold a tenth of the points, so a coarser ceiling saves little (3.2% of the accepted points at 1 ns and 4.4% at 2 ns), and it moved the power by up to 0.015%. It is a solver setting, which would have to reproduce the strict figures at every corner in every bench, so it was not taken.
+- The bridges' events: moving the pins' change to the falling edge puts their events into the falling edge's burst (105.4 points there in run D, and 6.3 where the pins' burst was), 35 points a cycle fewer, or 8.9% of the accepted points and 9.8% of the Newton iterations. This is a change of the stimulus, not of the solver: the inputs now arrive 0.3 ns after the falling edge, with about 9.6 ns of setup and 10.3 ns of hold. The benches take it from commit 572da75.
+- The rising edge's burst is the macro's own switching, at the tolerances that the logic's bridges impose, and its 171 points are more than half of a pattern cycle's; no change of the schedule reaches it.
+
+The moved pins were then run at all five corners with the benches of commit 572da75 (`signoff sim signoff/palcap.toml macro --corner C --out DIR`, five at once). Against the strict run of the comparison at commit 2f6b889 they gave the same lock codes and calibration cycles (8/10, 8/10, 8/10, 7/9, 8/10 at tt, ss, ff, sf, fs), 0 wrong bits and 32 of 32 reads timed at every corner, access within 0.02% (1.4911, 3.343, 1.172, 3.0549, 2.426 ns), power within 0.1% (366.216, 240.687, 449.233, 237.576, 235.886 uW), the wordline's hold within 1.3 ps (128, 214, 89, 56, 204 ps) and the precharge gap within 10 ps (386.6, 837.6, 309.8, 804, 634 ps). The five runs took 22.9 to 28.1 min each.
+
+With the pins moved, a pattern cycle costs about 315 accepted and 120 rejected time points, 280 of the accepted ones in the two edges' bursts. In the clean-clone run below the five macro runs took 134.4 min and the ten split runs 45.4 min, 179.8 min together, which is the whole of the 180 min that `make test` may take, so the budget cannot be met with the strict solver settings; it stays in `signoff/pending` with its figure.
+
+### Model decks
+
+Two scratch runs of the model's clock-to-SAE deck at tt (from `signoff sim signoff/palcap.toml model_blocks --corner tt` at commit f9521e7) tried the strict truncation-error tolerance in place of its 20 ps ceiling: `trtol=1` with a 100 ps ceiling took 131.2 s against 171.8 s, and with a 500 ps ceiling 103.7 s. Both gave clock-to-DLY times shorter by 10 ps at code 0 (487.1 against 497.6 ps with the 100 ps ceiling) and by 24 ps at code 15 (1,198.4 against 1,222.5 ps), a step of 47.4 against 48.3 ps, so the model's parameters would move; the deck keeps its 20 ps ceiling. Its clock-to-DLY figures at the two settings differ by more than the model needs to resolve, which the next refit of the model should look at.
+
 ## Cost of `make test`
 
-The clean-clone run of `.ci/run` that gives the cost of each bench under the kept setting is described in the README, section Run time, with its table, [ci_costs.md](verification/ci_costs.md).
+`.ci/run` on a clean clone of commit 572da75, with an empty HOME and nothing else running on the 8-core machine, ended in SIGNOFF PASS for both configurations. `scripts/timed.py` printed 43.9 min (2,634.1 s) of wall time and 243.8 min (14,629.5 s) of CPU for `make checks`, against 40 and 180 min. signoff printed 1,961 s for the specification's rows of `signoff/palcap.toml`, 657 s for its faults check, and 3 or 4 s for each check of `signoff/palcap_array.toml`. [ci_costs.md](verification/ci_costs.md) gives the elapsed time of each bench's runs by corner, which `scripts/run_costs.py` wrote from that run's folder: 221.0 min over the specification's runs, of which 134.4 min in the macro runs (24.0 to 28.8 min each), 45.4 min in the split runs, 17.5 min in the model's block decks and 8.6 min in the model's whole-macro reference. The faults check's runs are not in that table: `scripts/run_costs.py` on each fault's run folder gave 18.4 min for the model's block decks at five corners (delay_input_long), 3.1 min for the offset bench's 150 runs (replica_skew_swapped) and under a second for the logic testbench (cal_margin_dropped).
+
+The same command at commit cf492c8, with the pins changed 1.7 ns after the falling edge, took 49.0 min of wall time and 260.4 min of CPU.

@@ -17,8 +17,9 @@ FIRST_EDGE_NS = 30.0
 # d_cosim's output delay, after which a pin that the stimulus sets reaches its bridge
 COSIM_DELAY_NS = 0.3
 # Pins change at each falling edge, so that their events fall in the falling edge's burst of
-# time points and not 2 ns later in a burst of their own (9% fewer time points in the macro
-# bench at tt); the setup before the next rising edge is then the low phase less that delay.
+# time points and not 2 ns later in a burst of their own (8.9% fewer accepted time points in a
+# scratch run of the macro deck at tt, verification notes, section Cost of a cycle); the setup
+# before the next rising edge is then the low phase less that delay.
 SETUP_NS = PERIOD_NS / 2 - COSIM_DELAY_NS
 CHECKER = (0x5555, 0xAAAA)
 # the checkerboard read after which the macro bench holds an idle cycle

@@ -83,7 +83,7 @@ class Schedule(unittest.TestCase):
     def test_accesses_before_reset_land_before_their_edges(self):
         lines = gen_benches.stimulus("split", *gen_benches.split_schedule(), 9)
         delays = [float(line.split()[0][1:]) for line in lines if line.strip().startswith("#") and "pins" in line]
-        # after the 300 ps output delay, cycle 0's write lands 8 ns before its edge and cycle 1's 20 ns later
+        # after the d_cosim output delay, cycle 0's write lands SETUP_NS before its edge and cycle 1's 20 ns later
         self.assertAlmostEqual(delays[0] + 0.3, gen_benches.edge(0) - gen_benches.SETUP_NS)
         self.assertAlmostEqual(delays[1], gen_benches.PERIOD_NS)
 

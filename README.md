@@ -98,7 +98,7 @@ The whole-macro bench has about 3,250 MOSFETs and 17,636 equations, because the 
 
 The results use gear integration (`method=gear bypass=1` in both configurations). Trapezoidal integration, with and without `xtrtol=2`, was compared with it on every bench at every corner of both configurations at commit 2f6b889, and [doc/verification.md](doc/verification.md) gives the runs and the tables. It cut the CPU of the specification's rows from 244.5 min to 177.5 min (162.0 min with `xtrtol=2`), and the macro kept its lock codes, calibration cycles and wrong bits at all five corners, with access and power within 0.6%. But each trapezoidal setting moved a lock code of the split bench at tt by one step, 7 to 8 at 85 C without `xtrtol` and 8 to 7 at -40 C with it, and the bitline split at SAE with it by 73 and 108 mV. Both moved the replica's skew in the offset bench by up to 4.3 mV, fifteen times that bench's tolerance, and with `xtrtol=2` the wordline's hold behind SAE fell by 12.6 ps and the precharge gap grew by 40 ps at ss. The calibration decides on the replica amplifier close to its threshold, so the integration method can move a lock code, and no bench that calibrates takes a faster setting; each other bench whose figures depend on the method moved at least one of them beyond its tolerance, and together they cost under 30 min of CPU. No bench sets options of its own.
 
-The next lever was the cost of a cycle ([doc/verification.md](doc/verification.md), section Cost of a cycle). With the strict settings a pattern cycle of the macro took about 350 accepted time points at tt: 171 in the 2.5 ns after the rising edge, 95 around the falling edge, 52 in a burst of their own where the stimulus changed the pins 1.7 ns after the falling edge, and 32 in the quiet stretches, where the 500 ps step ceiling sets the step. Since commit 572da75 the benches change the pins at the falling edge, which cut the accepted time points by 8.9% and the Newton iterations by 9.8% at tt, and gave the strict run's lock codes, calibration cycles and wrong bits at every corner. A 1 or 2 ns ceiling saved only 3 to 4% of the points, and a higher Newton limit nothing, because every rejected time point was a truncation-error rejection. What is left is the macro's own switching, at the tolerance that the bridges impose.
+The next lever was the cost of a cycle ([doc/verification.md](doc/verification.md), section Cost of a cycle). With the strict settings a pattern cycle of the macro took about 350 accepted time points at tt (scratch runs with `rusage all` of the tt deck that `signoff sim` wrote at commit f9521e7, extracted array, schematic periphery): 171 in the 2.5 ns after the rising edge, 95 around the falling edge, 52 in a burst of their own where the stimulus changed the pins 1.7 ns after the falling edge, and 32 in the quiet stretches, where the 500 ps step ceiling sets the step. Since commit 572da75 the benches change the pins at the falling edge, which cut the accepted time points by 8.9% and the Newton iterations by 9.8% at tt, and gave the strict run's lock codes, calibration cycles and wrong bits at every corner. A 1 or 2 ns ceiling saved only 3 to 4% of the points, and a higher Newton limit nothing, because every rejected time point was a truncation-error rejection. What is left is the macro's own switching, at the tolerance that the bridges impose.
 
 The clean-clone run of `.ci/run` at commit 572da75 took 43.9 min of wall time and 243.8 min of CPU (260.4 min of CPU and 49.0 min of wall time at commit cf492c8, before the pins moved). [doc/verification/ci_costs.md](doc/verification/ci_costs.md), written by `scripts/run_costs.py` from that run's folder, gives each bench's runs by corner: the specification's rows took 32.7 min of wall time, with 134.4 min in the five macro runs, 45.4 min in the ten split runs and 26.1 min in the model's two benches, and the faults check took 11.0 min, most of it the model's block decks at five corners for delay_input_long. The five macro runs and the ten split runs alone come to 179.8 min, the whole budget, so `make test` cannot come within 180 min of CPU at the strict settings; the CPU and wall-time budgets stay in `signoff/pending` with their figures.
 

@@ -101,3 +101,5 @@ Two scratch runs of the model's clock-to-SAE deck at tt (from `signoff sim signo
 `.ci/run` on a clean clone of commit 572da75, with an empty HOME and nothing else running on the 8-core machine, ended in SIGNOFF PASS for both configurations. `scripts/timed.py` printed 43.9 min (2,634.1 s) of wall time and 243.8 min (14,629.5 s) of CPU for `make checks`, against 40 and 180 min. signoff printed 1,961 s for the specification's rows of `signoff/palcap.toml`, 657 s for its faults check, and 3 or 4 s for each check of `signoff/palcap_array.toml`. [ci_costs.md](verification/ci_costs.md) gives the elapsed time of each bench's runs by corner, which `scripts/run_costs.py` wrote from that run's folder: 221.0 min over the specification's runs, of which 134.4 min in the macro runs (24.0 to 28.8 min each), 45.4 min in the split runs, 17.5 min in the model's block decks and 8.6 min in the model's whole-macro reference. The faults check's runs are not in that table: `scripts/run_costs.py` on each fault's run folder gave 18.4 min for the model's block decks at five corners (delay_input_long), 3.1 min for the offset bench's 150 runs (replica_skew_swapped) and under a second for the logic testbench (cal_margin_dropped).
 
 The same command at commit cf492c8, with the pins changed 1.7 ns after the falling edge, took 49.0 min of wall time and 260.4 min of CPU.
+
+The same command on a clean clone of commit bdec5da, which changed only comments and documents after 572da75, ended in SIGNOFF PASS for both configurations in 43.4 min of wall time and 239.5 min of CPU (1,923 s of rows and 666 s of faults), and `scripts/compare_settings.py` found every figure and row value of its output within tolerance of the 572da75 run's.

@@ -178,32 +178,55 @@ while cycle lt 4
 end
 
 * read wordline held until SAE has isolated the sense nodes, at 90% of VDD on both,
-* and precharge kept off until the wordline is under 10% of VDD
+* then under 10% of VDD soon after, and precharge kept off until the wordline is under 10%
 let wordline_hold = 1
+let wordline_fall = -1
 let precharge_gap = 1
+let margin_errors = 0
 let v_high = 1.8 * vh
 let v_low = 0.2 * vh
 let t = 30e-9 + (start + 0) * 20e-9
+let t_next = t + 20e-9
 let wl_low_t = 0
-let pre_t = 0
 meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
+if wl_low_t le t or wl_low_t ge t_next
+  let margin_errors = margin_errors + 1
+end
+let pre_t = 0
 meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t le t or pre_t ge t_next
+  let margin_errors = margin_errors + 1
+end
 if pre_t - wl_low_t lt precharge_gap
   let precharge_gap = pre_t - wl_low_t
 end
 let t = 30e-9 + (start + 1) * 20e-9
+let t_next = t + 20e-9
 let wl_low_t = 0
-let pre_t = 0
 meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
+if wl_low_t le t or wl_low_t ge t_next
+  let margin_errors = margin_errors + 1
+end
+let pre_t = 0
 meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t le t or pre_t ge t_next
+  let margin_errors = margin_errors + 1
+end
 if pre_t - wl_low_t lt precharge_gap
   let precharge_gap = pre_t - wl_low_t
 end
 let t = 30e-9 + (start + 2) * 20e-9
+let t_next = t + 20e-9
 let wl_low_t = 0
-let pre_t = 0
 meas tran wl_low_t when v(xcore.wl0)=$&v_low fall=1 td=$&t
+if wl_low_t le t or wl_low_t ge t_next
+  let margin_errors = margin_errors + 1
+end
+let pre_t = 0
 meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t le t or pre_t ge t_next
+  let margin_errors = margin_errors + 1
+end
 if pre_t - wl_low_t lt precharge_gap
   let precharge_gap = pre_t - wl_low_t
 end
@@ -211,14 +234,27 @@ let sae_high_t = 0
 let wl_high_t = 0
 meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
 meas tran wl_high_t when v(xcore.wl0)=$&v_high fall=1 td=$&t
+if sae_high_t le t or sae_high_t ge t_next or wl_high_t le t or wl_high_t ge t_next
+  let margin_errors = margin_errors + 1
+end
 if wl_high_t - sae_high_t lt wordline_hold
   let wordline_hold = wl_high_t - sae_high_t
 end
+if wl_low_t - sae_high_t gt wordline_fall
+  let wordline_fall = wl_low_t - sae_high_t
+end
 let t = 30e-9 + (start + 3) * 20e-9
+let t_next = t + 20e-9
 let wl_low_t = 0
-let pre_t = 0
 meas tran wl_low_t when v(xcore.wl1)=$&v_low fall=1 td=$&t
+if wl_low_t le t or wl_low_t ge t_next
+  let margin_errors = margin_errors + 1
+end
+let pre_t = 0
 meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t
+if pre_t le t or pre_t ge t_next
+  let margin_errors = margin_errors + 1
+end
 if pre_t - wl_low_t lt precharge_gap
   let precharge_gap = pre_t - wl_low_t
 end
@@ -226,12 +262,26 @@ let sae_high_t = 0
 let wl_high_t = 0
 meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t
 meas tran wl_high_t when v(xcore.wl1)=$&v_high fall=1 td=$&t
+if sae_high_t le t or sae_high_t ge t_next or wl_high_t le t or wl_high_t ge t_next
+  let margin_errors = margin_errors + 1
+end
 if wl_high_t - sae_high_t lt wordline_hold
   let wordline_hold = wl_high_t - sae_high_t
 end
+if wl_low_t - sae_high_t gt wordline_fall
+  let wordline_fall = wl_low_t - sae_high_t
+end
+* a missing crossing fails every margin
+if margin_errors gt 0
+  let wordline_hold = -1
+  let wordline_fall = 1
+  let precharge_gap = -1
+end
 let wordline_hold_ps = wordline_hold * 1e12
+let wordline_fall_ps = wordline_fall * 1e12
 let precharge_gap_ps = precharge_gap * 1e12
 
+let errors = errors + margin_errors
 * reads: value at the end of the cycle, and time of every bit's flip
 compose read_offset values 2 3
 compose q_expect values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
@@ -271,6 +321,7 @@ let access_ns = access * 1e9
 echo code = $&code
 echo cal_cycles = $&cal_cycles
 echo wordline_hold_ps = $&wordline_hold_ps
+echo wordline_fall_ps = $&wordline_fall_ps
 echo precharge_gap_ps = $&precharge_gap_ps
 echo reads_planned = 2
 echo reads_timed = $&reads_timed

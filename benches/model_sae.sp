@@ -48,7 +48,7 @@ vhigh high 0 {vdd}
 xdrv_en high en vdrv 0 palcap_buf
 xdrv_we vss we vdrv 0 palcap_buf
 xdrv_cal high cal vdrv 0 palcap_buf
-xctrl clk en we cal dly pre_n wlen sae wen_i start vdd vss palcap_ctrl
+xctrl clk en we cal dly pre_n wlen sae iso wen_i start vdd vss palcap_ctrl
 xdelay start code0 code1 code2 code3 dly vdd vss palcap_delay
 
 * precharge blocks on the 17 columns' wire load
@@ -117,97 +117,97 @@ rbl0 blsrc bl0 10k
 rblb0 blbsrc blb0 10k
 cbl0 bl0 0 20f
 cblb0 blb0 0 20f
-xsa0 bl0 blb0 sae q0 vdd vss palcap_sense
+xsa0 bl0 blb0 sae iso pre_n q0 vdd vss palcap_sense
 cq0 q0 0 20f
 rbl1 blsrc bl1 10k
 rblb1 blbsrc blb1 10k
 cbl1 bl1 0 20f
 cblb1 blb1 0 20f
-xsa1 bl1 blb1 sae q1 vdd vss palcap_sense
+xsa1 bl1 blb1 sae iso pre_n q1 vdd vss palcap_sense
 cq1 q1 0 20f
 rbl2 blsrc bl2 10k
 rblb2 blbsrc blb2 10k
 cbl2 bl2 0 20f
 cblb2 blb2 0 20f
-xsa2 bl2 blb2 sae q2 vdd vss palcap_sense
+xsa2 bl2 blb2 sae iso pre_n q2 vdd vss palcap_sense
 cq2 q2 0 20f
 rbl3 blsrc bl3 10k
 rblb3 blbsrc blb3 10k
 cbl3 bl3 0 20f
 cblb3 blb3 0 20f
-xsa3 bl3 blb3 sae q3 vdd vss palcap_sense
+xsa3 bl3 blb3 sae iso pre_n q3 vdd vss palcap_sense
 cq3 q3 0 20f
 rbl4 blsrc bl4 10k
 rblb4 blbsrc blb4 10k
 cbl4 bl4 0 20f
 cblb4 blb4 0 20f
-xsa4 bl4 blb4 sae q4 vdd vss palcap_sense
+xsa4 bl4 blb4 sae iso pre_n q4 vdd vss palcap_sense
 cq4 q4 0 20f
 rbl5 blsrc bl5 10k
 rblb5 blbsrc blb5 10k
 cbl5 bl5 0 20f
 cblb5 blb5 0 20f
-xsa5 bl5 blb5 sae q5 vdd vss palcap_sense
+xsa5 bl5 blb5 sae iso pre_n q5 vdd vss palcap_sense
 cq5 q5 0 20f
 rbl6 blsrc bl6 10k
 rblb6 blbsrc blb6 10k
 cbl6 bl6 0 20f
 cblb6 blb6 0 20f
-xsa6 bl6 blb6 sae q6 vdd vss palcap_sense
+xsa6 bl6 blb6 sae iso pre_n q6 vdd vss palcap_sense
 cq6 q6 0 20f
 rbl7 blsrc bl7 10k
 rblb7 blbsrc blb7 10k
 cbl7 bl7 0 20f
 cblb7 blb7 0 20f
-xsa7 bl7 blb7 sae q7 vdd vss palcap_sense
+xsa7 bl7 blb7 sae iso pre_n q7 vdd vss palcap_sense
 cq7 q7 0 20f
 rbl8 blsrc bl8 10k
 rblb8 blbsrc blb8 10k
 cbl8 bl8 0 20f
 cblb8 blb8 0 20f
-xsa8 bl8 blb8 sae q8 vdd vss palcap_sense
+xsa8 bl8 blb8 sae iso pre_n q8 vdd vss palcap_sense
 cq8 q8 0 20f
 rbl9 blsrc bl9 10k
 rblb9 blbsrc blb9 10k
 cbl9 bl9 0 20f
 cblb9 blb9 0 20f
-xsa9 bl9 blb9 sae q9 vdd vss palcap_sense
+xsa9 bl9 blb9 sae iso pre_n q9 vdd vss palcap_sense
 cq9 q9 0 20f
 rbl10 blsrc bl10 10k
 rblb10 blbsrc blb10 10k
 cbl10 bl10 0 20f
 cblb10 blb10 0 20f
-xsa10 bl10 blb10 sae q10 vdd vss palcap_sense
+xsa10 bl10 blb10 sae iso pre_n q10 vdd vss palcap_sense
 cq10 q10 0 20f
 rbl11 blsrc bl11 10k
 rblb11 blbsrc blb11 10k
 cbl11 bl11 0 20f
 cblb11 blb11 0 20f
-xsa11 bl11 blb11 sae q11 vdd vss palcap_sense
+xsa11 bl11 blb11 sae iso pre_n q11 vdd vss palcap_sense
 cq11 q11 0 20f
 rbl12 blsrc bl12 10k
 rblb12 blbsrc blb12 10k
 cbl12 bl12 0 20f
 cblb12 blb12 0 20f
-xsa12 bl12 blb12 sae q12 vdd vss palcap_sense
+xsa12 bl12 blb12 sae iso pre_n q12 vdd vss palcap_sense
 cq12 q12 0 20f
 rbl13 blsrc bl13 10k
 rblb13 blbsrc blb13 10k
 cbl13 bl13 0 20f
 cblb13 blb13 0 20f
-xsa13 bl13 blb13 sae q13 vdd vss palcap_sense
+xsa13 bl13 blb13 sae iso pre_n q13 vdd vss palcap_sense
 cq13 q13 0 20f
 rbl14 blsrc bl14 10k
 rblb14 blbsrc blb14 10k
 cbl14 bl14 0 20f
 cblb14 blb14 0 20f
-xsa14 bl14 blb14 sae q14 vdd vss palcap_sense
+xsa14 bl14 blb14 sae iso pre_n q14 vdd vss palcap_sense
 cq14 q14 0 20f
 rbl15 blsrc bl15 10k
 rblb15 blbsrc blb15 10k
 cbl15 bl15 0 20f
 cblb15 blb15 0 20f
-xsa15 bl15 blb15 sae q15 vdd vss palcap_sense
+xsa15 bl15 blb15 sae iso pre_n q15 vdd vss palcap_sense
 cq15 q15 0 20f
 * the replica amplifier sees a split well past its skew
 vrbl rblsrc 0 {vdd-0.05-0.2}
@@ -216,7 +216,7 @@ rrbl rblsrc rbl 10k
 rrblb rblbsrc rblb 10k
 crbl rbl 0 20f
 crblb rblb 0 20f
-xsar rbl rblb sae ok vdd vss palcap_sense_replica
+xsar rbl rblb sae iso pre_n ok vdd vss palcap_sense_replica
 cok ok 0 10f
 
 .options klu

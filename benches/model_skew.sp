@@ -19,7 +19,8 @@ rrbl rblsrc rbl 10k
 rrblb rblbsrc rblb 10k
 crbl rbl 0 20f
 crblb rblb 0 20f
-xreplica rbl rblb sae ok vdd vss palcap_sense_replica
+* pass devices on SAE and precharge off, as in a read
+xreplica rbl rblb sae sae vdd ok vdd vss palcap_sense_replica
 cok ok 0 10f
 
 .control

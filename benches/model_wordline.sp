@@ -67,7 +67,7 @@ xlwe WE CLK we_l VDD VSS palcap_latch
 xlen EN CLK en_l VDD VSS palcap_latch
 
 * control and sense timing
-xctrl CLK en_l we_l CAL dly pre_n wlen sae wen_i start VDD VSS palcap_ctrl
+xctrl CLK en_l we_l CAL dly pre_n wlen sae iso wen_i start VDD VSS palcap_ctrl
 
 * row decoder
 xdec a0_l a1_l a2_l a3_l wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDD VSS palcap_decoder
@@ -114,23 +114,23 @@ xwr14 bl14 blb14 d14_l wen_i VDD VSS palcap_write
 xwr15 bl15 blb15 d15_l wen_i VDD VSS palcap_write
 
 * sense amplifiers
-xsa0 bl0 blb0 sae Q0 VDD VSS palcap_sense
-xsa1 bl1 blb1 sae Q1 VDD VSS palcap_sense
-xsa2 bl2 blb2 sae Q2 VDD VSS palcap_sense
-xsa3 bl3 blb3 sae Q3 VDD VSS palcap_sense
-xsa4 bl4 blb4 sae Q4 VDD VSS palcap_sense
-xsa5 bl5 blb5 sae Q5 VDD VSS palcap_sense
-xsa6 bl6 blb6 sae Q6 VDD VSS palcap_sense
-xsa7 bl7 blb7 sae Q7 VDD VSS palcap_sense
-xsa8 bl8 blb8 sae Q8 VDD VSS palcap_sense
-xsa9 bl9 blb9 sae Q9 VDD VSS palcap_sense
-xsa10 bl10 blb10 sae Q10 VDD VSS palcap_sense
-xsa11 bl11 blb11 sae Q11 VDD VSS palcap_sense
-xsa12 bl12 blb12 sae Q12 VDD VSS palcap_sense
-xsa13 bl13 blb13 sae Q13 VDD VSS palcap_sense
-xsa14 bl14 blb14 sae Q14 VDD VSS palcap_sense
-xsa15 bl15 blb15 sae Q15 VDD VSS palcap_sense
-xsar rbl rblb sae OK VDD VSS palcap_sense_replica
+xsa0 bl0 blb0 sae iso pre_n Q0 VDD VSS palcap_sense
+xsa1 bl1 blb1 sae iso pre_n Q1 VDD VSS palcap_sense
+xsa2 bl2 blb2 sae iso pre_n Q2 VDD VSS palcap_sense
+xsa3 bl3 blb3 sae iso pre_n Q3 VDD VSS palcap_sense
+xsa4 bl4 blb4 sae iso pre_n Q4 VDD VSS palcap_sense
+xsa5 bl5 blb5 sae iso pre_n Q5 VDD VSS palcap_sense
+xsa6 bl6 blb6 sae iso pre_n Q6 VDD VSS palcap_sense
+xsa7 bl7 blb7 sae iso pre_n Q7 VDD VSS palcap_sense
+xsa8 bl8 blb8 sae iso pre_n Q8 VDD VSS palcap_sense
+xsa9 bl9 blb9 sae iso pre_n Q9 VDD VSS palcap_sense
+xsa10 bl10 blb10 sae iso pre_n Q10 VDD VSS palcap_sense
+xsa11 bl11 blb11 sae iso pre_n Q11 VDD VSS palcap_sense
+xsa12 bl12 blb12 sae iso pre_n Q12 VDD VSS palcap_sense
+xsa13 bl13 blb13 sae iso pre_n Q13 VDD VSS palcap_sense
+xsa14 bl14 blb14 sae iso pre_n Q14 VDD VSS palcap_sense
+xsa15 bl15 blb15 sae iso pre_n Q15 VDD VSS palcap_sense
+xsar rbl rblb sae iso pre_n OK VDD VSS palcap_sense_replica
 * output loads
 cq0 q0 0 20f
 cq1 q1 0 20f

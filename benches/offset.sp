@@ -19,7 +19,8 @@ rblb blbsrc blb 10k
 * estimated bitline wire load
 cbl bl 0 22f
 cblb blb 0 22f
-xsense bl blb sae q vdd vss palcap_sense
+* pass devices on SAE and precharge off, as in a read
+xsense bl blb sae sae vdd q vdd vss palcap_sense
 * estimated output load
 cq q 0 20f
 
@@ -33,7 +34,7 @@ rrblb rblbsrc rblb 10k
 * estimated bitline wire load
 crbl rbl 0 22f
 crblb rblb 0 22f
-xreplica rbl rblb sae ok vdd vss palcap_sense_replica
+xreplica rbl rblb sae sae vdd ok vdd vss palcap_sense_replica
 * estimated output load
 cok ok 0 10f
 

@@ -35,6 +35,9 @@ STIM_PINS = ["en", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# amplifiers whose sense nodes the macro bench follows, the replica last
+AMPLIFIERS = [f"xsa{bit}" for bit in range(16)] + ["xsar"]
+
 # nodes written out by a deck that keeps its waveforms
 WAVE_NODES = ["time", "clk", "xcore.wl0", "xcore.wl1", "xcore.sae", "xcore.rbl", "xcore.rblb", "xcore.bl0", "xcore.blb0", "q0"]
 
@@ -300,7 +303,7 @@ def lock_lines(release):
             "end"]
 
 
-def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench", power=True, wave=False):
+def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench", power=True, wave=False, sense=False):
     before, pattern = schedule()
     check_schedule(nominal_steps(before, pattern))
     logic, release = logic_lines(name)
@@ -310,6 +313,8 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
              + " ".join(f"v(q{i})" for i in range(16)) + " " + " ".join(f"v(xcore.wl{i})" for i in range(16)))
     if wave:
         saved += " " + " ".join(f"v({node})" for node in WAVE_NODES[2:] if node not in ("q0", "xcore.wl0", "xcore.wl1", "xcore.sae"))
+    if sense:
+        saved += " " + " ".join(f"v(xcore.{amplifier}.{side})" for amplifier in AMPLIFIERS for side in ("sl", "sr"))
     control, last = run_lines(pattern, saved)
     wl_before = [WL_NONE, WL_NONE]
     for cycle, _, word, _ in before:
@@ -393,7 +398,9 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
              "end",
              "",
              *timing_margins(pattern),
+             "let errors = errors + margin_errors",
              *idle_checks(idles),
+             *(sense_node_lines(pattern) if sense else []),
              "* reads: value at the end of the cycle, and time of every bit's flip",
              f"compose read_offset values {' '.join(str(index) for index, _ in reads)}",
              f"compose q_expect values {' '.join(map(str, bits))}",
@@ -444,7 +451,10 @@ def macro_deck(name="macro", schedule=macro_schedule, title="PALCAP macro bench"
              "echo code = $&code",
              "echo cal_cycles = $&cal_cycles",
              "echo wordline_hold_ps = $&wordline_hold_ps",
+             "echo wordline_fall_ps = $&wordline_fall_ps",
              "echo precharge_gap_ps = $&precharge_gap_ps",
+             *(["echo sense_write_drop_mv = $&sense_write_drop_mv",
+                "echo sense_start_split_mv = $&sense_start_split_mv"] if sense else []),
              f"echo reads_planned = {len(reads)}",
              "echo reads_timed = $&reads_timed",
              "echo access_ns = $&access_ns",
@@ -477,22 +487,34 @@ def idle_checks(idles):
 
 
 def timing_margins(pattern, precharge=True):
-    """Control lines that time the read wordline's fall against SAE, and every wordline's fall against precharge."""
+    """Control lines that time the read wordline's fall against SAE, and every wordline's fall against precharge.
+
+    A crossing that falls outside its own cycle counts in margin_errors and spoils the figures.
+    """
     lines = ["* read wordline held until SAE has isolated the sense nodes, at 90% of VDD on both,",
-             "* and precharge kept off until the wordline is under 10% of VDD",
+             "* then under 10% of VDD soon after, and precharge kept off until the wordline is under 10%",
              "let wordline_hold = 1",
+             "let wordline_fall = -1",
              "let precharge_gap = 1",
+             "let margin_errors = 0",
              "let v_high = 1.8 * vh",
              "let v_low = 0.2 * vh"]
     for index, (kind, word, _) in enumerate(pattern):
         if kind not in ("r", "w"):
             continue
-        lines.append(f"let t = {edge(0):g}e-9 + (start + {index}) * {PERIOD_NS:g}e-9")
+        lines += [f"let t = {edge(0):g}e-9 + (start + {index}) * {PERIOD_NS:g}e-9",
+                  f"let t_next = t + {PERIOD_NS:g}e-9",
+                  "let wl_low_t = 0",
+                  f"meas tran wl_low_t when v(xcore.wl{word})=$&v_low fall=1 td=$&t",
+                  "if wl_low_t le t or wl_low_t ge t_next",
+                  "  let margin_errors = margin_errors + 1",
+                  "end"]
         if precharge:
-            lines += ["let wl_low_t = 0",
-                      "let pre_t = 0",
-                      f"meas tran wl_low_t when v(xcore.wl{word})=$&v_low fall=1 td=$&t",
+            lines += ["let pre_t = 0",
                       "meas tran pre_t when v(xcore.pre_n)=$&v_high fall=1 td=$&t",
+                      "if pre_t le t or pre_t ge t_next",
+                      "  let margin_errors = margin_errors + 1",
+                      "end",
                       "if pre_t - wl_low_t lt precharge_gap",
                       "  let precharge_gap = pre_t - wl_low_t",
                       "end"]
@@ -501,11 +523,73 @@ def timing_margins(pattern, precharge=True):
                       "let wl_high_t = 0",
                       "meas tran sae_high_t when v(xcore.sae)=$&v_high rise=1 td=$&t",
                       f"meas tran wl_high_t when v(xcore.wl{word})=$&v_high fall=1 td=$&t",
+                      "if sae_high_t le t or sae_high_t ge t_next or wl_high_t le t or wl_high_t ge t_next",
+                      "  let margin_errors = margin_errors + 1",
+                      "end",
                       "if wl_high_t - sae_high_t lt wordline_hold",
                       "  let wordline_hold = wl_high_t - sae_high_t",
+                      "end",
+                      "if wl_low_t - sae_high_t gt wordline_fall",
+                      "  let wordline_fall = wl_low_t - sae_high_t",
                       "end"]
-    lines += ["let wordline_hold_ps = wordline_hold * 1e12",
+    lines += ["* a missing crossing fails every margin",
+              "if margin_errors gt 0",
+              "  let wordline_hold = -1",
+              "  let wordline_fall = 1",
+              "  let precharge_gap = -1",
+              "end",
+              "let wordline_hold_ps = wordline_hold * 1e12",
+              "let wordline_fall_ps = wordline_fall * 1e12",
               "let precharge_gap_ps = precharge_gap * 1e12",
+              ""]
+    return lines
+
+
+def table(values):
+    """Values for compose, which makes a scalar of a single value, so a lone value is repeated."""
+    return list(values) * 2 if len(values) == 1 else list(values)
+
+
+def sense_node_lines(pattern):
+    """Control lines for the amplifiers' sense nodes: the largest drop below VDD in the high phase of a
+    write or an idle cycle, and the largest split between the two nodes of one amplifier as a read starts."""
+    quiet = [index for index, (kind, _, _) in enumerate(pattern) if kind in ("w", "i")]
+    reads = [index for index, (kind, _, _) in enumerate(pattern) if kind == "r"]
+    nodes = [f"xcore.{amplifier}.{side}" for amplifier in AMPLIFIERS for side in ("sl", "sr")]
+    list_lines, words = node_list_lines("sense_nodes", nodes)
+    lines = ["* sense nodes held at the precharge level through writes and idle cycles",
+             *list_lines,
+             "let sense_low = 2 * vh",
+             f"compose quiet_offset values {' '.join(map(str, table(quiet)))}",
+             "let cycle = 0",
+             f"while cycle lt {len(quiet)}",
+             f"  let t = {edge(0):g}e-9 + (start + quiet_offset[cycle]) * {PERIOD_NS:g}e-9",
+             f"  let t_end = t + {PERIOD_NS / 2:g}e-9",
+             f"  foreach node {words}",
+             "    meas tran node_low min v($node) from=$&t to=$&t_end",
+             "    if node_low lt sense_low",
+             "      let sense_low = node_low",
+             "    end",
+             "  end",
+             "  let cycle = cycle + 1",
+             "end",
+             "let sense_write_drop_mv = (2 * vh - sense_low) * 1000",
+             "",
+             "* sense nodes equal as each read starts, at the clock's rise",
+             "let sense_start = 0",
+             f"compose read_start_offset values {' '.join(map(str, table(reads)))}",
+             "let read = 0",
+             f"while read lt {len(reads)}",
+             f"  let t = {edge(0):g}e-9 + (start + read_start_offset[read]) * {PERIOD_NS:g}e-9"]
+    for amplifier in AMPLIFIERS:
+        lines += [f"  meas tran left_v find v(xcore.{amplifier}.sl) at=$&t",
+                  f"  meas tran right_v find v(xcore.{amplifier}.sr) at=$&t",
+                  "  if abs(left_v - right_v) gt sense_start",
+                  "    let sense_start = abs(left_v - right_v)",
+                  "  end"]
+    lines += ["  let read = read + 1",
+              "end",
+              "let sense_start_split_mv = sense_start * 1000",
               ""]
     return lines
 
@@ -576,6 +660,7 @@ def split_deck():
               "echo replica_split_mv = $&replica_split_mv",
               "echo replica_sense_mv = $&replica_sense_mv",
               "echo wordline_hold_ps = $&wordline_hold_ps",
+              "echo wordline_fall_ps = $&wordline_fall_ps",
               ".endc",
               ".end"]
     return lines
@@ -945,7 +1030,7 @@ def model_sae_deck():
              "xdrv_en high en vdrv 0 palcap_buf",
              "xdrv_we vss we vdrv 0 palcap_buf",
              "xdrv_cal high cal vdrv 0 palcap_buf",
-             "xctrl clk en we cal dly pre_n wlen sae wen_i start vdd vss palcap_ctrl",
+             "xctrl clk en we cal dly pre_n wlen sae iso wen_i start vdd vss palcap_ctrl",
              "xdelay start code0 code1 code2 code3 dly vdd vss palcap_delay",
              "",
              "* precharge blocks on the 17 columns' wire load",
@@ -961,7 +1046,7 @@ def model_sae_deck():
              "vcm cm 0 {vdd-0.05}",
              f"vsplit cm blsrc pulse({-half:g} {half:g} {first + period * 0.75:g}n 100p 100p {period - 0.1:g}n {2 * period:g}n)",
              "esplit blbsrc cm cm blsrc 1",
-             *[f"rbl{i} blsrc bl{i} 10k\nrblb{i} blbsrc blb{i} 10k\ncbl{i} bl{i} 0 20f\ncblb{i} blb{i} 0 20f\nxsa{i} bl{i} blb{i} sae q{i} vdd vss palcap_sense\ncq{i} q{i} 0 20f" for i in range(16)],
+             *[f"rbl{i} blsrc bl{i} 10k\nrblb{i} blbsrc blb{i} 10k\ncbl{i} bl{i} 0 20f\ncblb{i} blb{i} 0 20f\nxsa{i} bl{i} blb{i} sae iso pre_n q{i} vdd vss palcap_sense\ncq{i} q{i} 0 20f" for i in range(16)],
              "* the replica amplifier sees a split well past its skew",
              f"vrbl rblsrc 0 {{vdd-0.05-{2 * half:g}}}",
              "vrblb rblbsrc 0 {vdd-0.05}",
@@ -969,7 +1054,7 @@ def model_sae_deck():
              "rrblb rblbsrc rblb 10k",
              "crbl rbl 0 20f",
              "crblb rblb 0 20f",
-             "xsar rbl rblb sae ok vdd vss palcap_sense_replica",
+             "xsar rbl rblb sae iso pre_n ok vdd vss palcap_sense_replica",
              "cok ok 0 10f",
              "",
              ".options klu",
@@ -1142,7 +1227,8 @@ def model_skew_deck():
             "rrblb rblbsrc rblb 10k",
             "crbl rbl 0 20f",
             "crblb rblb 0 20f",
-            "xreplica rbl rblb sae ok vdd vss palcap_sense_replica",
+            "* pass devices on SAE and precharge off, as in a read",
+            "xreplica rbl rblb sae sae vdd ok vdd vss palcap_sense_replica",
             "cok ok 0 10f",
             "",
             ".control",
@@ -1183,7 +1269,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true", help="fail if a committed deck differs from what this script writes")
     args = parser.parse_args()
-    outputs = [("macro.sp", macro_deck), ("split.sp", split_deck), ("leak.sp", leak_deck),
+    outputs = [("macro.sp", lambda: macro_deck(sense=True)), ("split.sp", split_deck), ("leak.sp", leak_deck),
                ("palcap_macro_stim.sv", lambda: stimulus("macro", *macro_schedule(), 19)),
                ("palcap_split_stim.sv", lambda: stimulus("split", *split_schedule(), 9)),
                ("demo.sp", lambda: macro_deck("demo", demo_schedule, "PALCAP demonstration run", power=False)),

@@ -197,7 +197,7 @@ class ComposedTables(unittest.TestCase):
 
     def test_tables_keep_every_value(self):
         lines = [line for line in (ROOT / "benches" / "macro.sp").read_text().splitlines() if line.startswith("compose ")]
-        self.assertEqual(len(lines), 5)
+        self.assertEqual(len(lines), 7)
         found = self.lengths(lines)
         for line in lines:
             self.assertEqual(found[line.split()[1]], len(line.split()) - 3, line[:60])
@@ -206,6 +206,8 @@ class ComposedTables(unittest.TestCase):
         self.assertEqual(found["sae_pattern"], 65)
         self.assertEqual(found["read_offset"], 32)
         self.assertEqual(found["q_expect"], 32 * 16)
+        self.assertEqual(found["quiet_offset"], 33)
+        self.assertEqual(found["read_start_offset"], 32)
 
     def test_negative_values_are_merged(self):
         # A negative value after another value is read as a subtraction, the trap the codes avoid
@@ -350,6 +352,122 @@ class LeakControl(unittest.TestCase):
     def test_missing_node_is_an_error(self):
         _, errors = self.run_states((1e6,), {"vdd": 1, "gone": 0})
         self.assertIn("Error: only 1 of the 2 defined nodes of state1 are in the circuit", errors)
+
+
+def run_control(deck_lines):
+    """Run a control check through ngspice, with the figures it printed and its error lines."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "control.sp"
+        path.write_text("\n".join(deck_lines) + "\n")
+        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            values[words[0]] = float(words[2])
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+    return values, errors
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:g}n {level:g}" for time, level in points) + ")"
+
+
+def fall(at_ns, width_ns=0.1):
+    """A node at 1.8 V that falls to 0 over width_ns, starting at at_ns."""
+    return [(0, 1.8), (at_ns, 1.8), (at_ns + width_ns, 0)]
+
+
+class TimingMargins(unittest.TestCase):
+    """The macro deck's wordline and precharge margins on waveforms of known timing."""
+
+    # cycles start at 30 and 50 ns; SAE rises through 90% at 35.1 and 55.1 ns
+    PATTERN = [("r", 0, 0x5555), ("r", 1, 0xAAAA)]
+
+    def run_margins(self, wordline_falls, sae_at=(35.0, 55.0)):
+        print(f"timing margins: wordlines falling at {wordline_falls} ns")
+        sae = [(0, 0)]
+        for at in sae_at:
+            sae += [(at, 0), (at + 0.1, 1.8), (at + 5, 1.8), (at + 5.1, 0)]
+        # PRE_N falls through 90% 1 ns after each wordline starts to fall
+        pre = [(0, 1.8)]
+        for index, at in enumerate(wordline_falls):
+            start = 30 + 20 * index
+            pre += [(start, 1.8), (at + 1, 1.8), (at + 1.01, 0), (start + 19, 0), (start + 19.5, 1.8)]
+        lines = ["margin check", ".subckt core",
+                 f"vsae sae 0 {pwl(sae)}",
+                 f"vpre pre_n 0 {pwl(pre)}"]
+        for word, at in enumerate(wordline_falls):
+            start = 30 + 20 * word
+            lines.append(f"vwl{word} wl{word} 0 {pwl([(0, 0), (start, 0), (start + 0.1, 1.8), (at, 1.8), (at + 0.1, 0)])}")
+        lines += [".ends", "xcore core", ".control", "tran 10p 80n", "let vh = 0.9", "let start = 0", "let errors = 0",
+                  *gen_benches.timing_margins(self.PATTERN), "let errors = errors + margin_errors",
+                  "echo wordline_hold_ps = $&wordline_hold_ps", "echo wordline_fall_ps = $&wordline_fall_ps",
+                  "echo precharge_gap_ps = $&precharge_gap_ps", "echo errors = $&errors", ".endc", ".end"]
+        values, _ = run_control(lines)
+        for name in ("wordline_hold_ps", "wordline_fall_ps", "precharge_gap_ps", "errors"):
+            self.assertIn(name, values)
+        return values
+
+    def test_latest_fall_is_reported_in_either_order(self):
+        # a wordline falling at at_ns passes 90% 10 ps and 10% 90 ps later; SAE passes 90% at 35.09 ns
+        for falls in ((35.2, 55.05), (35.05, 55.2)):
+            values = self.run_margins(falls)
+            self.assertEqual(values["errors"], 0)
+            self.assertAlmostEqual(values["wordline_fall_ps"], 200, delta=3)
+            self.assertAlmostEqual(values["wordline_hold_ps"], -30, delta=3)
+            self.assertAlmostEqual(values["precharge_gap_ps"], 911, delta=3)
+
+    def test_wordline_that_never_falls_is_an_error(self):
+        values = self.run_margins((35.2, 90.0))
+        self.assertGreaterEqual(values["errors"], 1)
+        self.assertGreater(values["wordline_fall_ps"], 1e11)
+        self.assertLess(values["wordline_hold_ps"], -1e11)
+
+
+class SenseNodes(unittest.TestCase):
+    """The macro deck's sense-node figures on nodes of known levels."""
+
+    # a write at 30 ns, a read at 50 ns and an idle cycle at 70 ns
+    PATTERN = [("w", 0, 0x5555), ("r", 0, 0x5555), ("i", 0, None)]
+
+    def run_sense(self, dips, splits, names=None):
+        print(f"sense nodes: dips {dips}, splits {splits}")
+        lines = ["sense node check"]
+        amplifiers = names or gen_benches.AMPLIFIERS
+        for index, amplifier in enumerate(amplifiers):
+            # a dip of the left node in mV, at the given time, and a split at the read's start
+            at, depth = dips.get(index, (0, 0))
+            left = [(0, 1.8), (10, 1.8)]
+            if depth:
+                left += [(at, 1.8), (at + 0.5, 1.8 - depth / 1000), (at + 1, 1.8)]
+            split = splits.get(index, 0) / 1000
+            right = [(0, 1.8), (45, 1.8), (49, 1.8 - split), (51, 1.8 - split), (52, 1.8)]
+            lines += [f".subckt amp{index}", f"vl sl 0 {pwl(left)}", f"vr sr 0 {pwl(right)}", ".ends"]
+        lines.append(".subckt core")
+        lines += [f"{amplifier} amp{index}" for index, amplifier in enumerate(amplifiers)]
+        lines += [".ends", "xcore core", ".control", "tran 50p 95n", "let vh = 0.9", "let start = 0",
+                  *gen_benches.sense_node_lines(self.PATTERN),
+                  "echo sense_write_drop_mv = $&sense_write_drop_mv",
+                  "echo sense_start_split_mv = $&sense_start_split_mv", ".endc", ".end"]
+        return run_control(lines)
+
+    def test_deepest_dip_and_widest_split_in_either_order(self):
+        for first, second in ((300, 40), (40, 300)):
+            values, errors = self.run_sense({2: (33, first), 16: (73, second)}, {4: 25, 16: 60} if first > second else {4: 60, 16: 25})
+            self.assertEqual(errors, [])
+            self.assertAlmostEqual(values["sense_write_drop_mv"], 300, delta=2)
+            self.assertAlmostEqual(values["sense_start_split_mv"], 60, delta=1)
+
+    def test_dip_in_the_low_phase_or_a_read_is_not_counted(self):
+        values, errors = self.run_sense({3: (43, 500), 5: (53, 400), 7: (73, 70)}, {})
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(values["sense_write_drop_mv"], 70, delta=2)
+        self.assertAlmostEqual(values["sense_start_split_mv"], 0, delta=1)
+
+    def test_missing_amplifier_fails(self):
+        values, errors = self.run_sense({}, {}, names=gen_benches.AMPLIFIERS[:-1])
+        self.assertTrue(errors)
 
 
 if __name__ == "__main__":

@@ -121,3 +121,12 @@ Once it printed a figure, the leak bench took 237 s of CPU at ff against a budge
 
 ## Trapezoidal integration that moved a lock code
 Trapezoidal integration, which cut the CPU of the specification's rows from 244.5 to 177.5 min (162.0 min with xtrtol = 2), was tried in place of gear on every bench at every corner at commit 2f6b889. The macro runs kept their lock codes, but the split bench locked one step higher at tt and 85 C (8 against 7), and with xtrtol = 2 one step lower at tt and -40 C (7 against 8), which moved the bitline split at SAE by 73 and 108 mV. There the replica amplifier decides close to its threshold, so the integration method alone tips the calibration. The replica's skew in the offset bench moved by up to 4.3 mV as well. Gear integration was kept for every bench; the comparison is in the verification notes.
+
+## Wordline stop that could release before WLEN's driver
+The first read end pulled wlen_b high through a NAND of DLY and wlen_a. At the clock's fall DLY and wlen_a both fall four gate delays after CLK, so whichever fell first released the stop, and if it was DLY, wlen_b could pull low for a moment while wlen_a was still high and send a pulse down the wordline as precharge began. The stop is now an AOI gate whose second term is SAE, which falls two gate delays after wlen_a, so only wlen_a's fall releases it. No glitch above 9 mV was seen on the wordline or WLEN after any clock fall in the scratch runs of the control block at tt, ss and fs.
+
+## Read wordline stop that did not follow SAE across corners
+Ending the wordline from DLY through a weakened pull-down in the stop gate held it 30 ps behind SAE at ss but 134 ps at fs, because the weak 0.42 um device slows most when hot. An inverter pair from DLY in its place tracked ss and fs within 12 ps but left the wordline 65 ps ahead of SAE at sf, where SAE's last stages, pulled down by slow NMOS, reach 90% late. The stop now starts from sae_n, the first stage of SAE's path, and sae_b's pull-down was widened from 3.5 to 5 um to sharpen SAE at sf (scratch runs of a 9-cycle copy of the macro deck with fixed pins).
+
+## Wordline fall longer than its window at the slow corners
+The far-end wordline takes 180 to 200 ps from 90% to 10% of VDD at ss, sf and fs, because the decoder's row gate raises the driver's input through one 0.84 um PMOS into the 2/4 um driver. The wordline must still be above 90% when SAE passes 90% (wordline_hold), so the 200 ps after SAE that wordline_fall allows leaves under 20 ps for the spread of the stop path against SAE, which is about 100 ps from sf to fs. Widening that PMOS to 2 um in a scratch copy of the decoder cut the fall at ss to about 158 ps but delayed the wordline's rise by 117 ps, which would move the lock code. The decoder is unchanged and the row is open.

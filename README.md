@@ -129,7 +129,7 @@ You can check a faster solver setting against the strict one (`method=gear`) bef
 
 ### Replica path
 
-Both amplifiers take their bitlines through 1 um PMOS pass devices until SAE rises, and then decide on the split that their sense nodes hold. A read bitline falls by 2 to 3 mV each picosecond, and a sense node follows it through the pass device's on-resistance into the latch's gate and drain capacitance, so it trails its bitline by roughly the slope times that time constant, about 200 mV at SAE. The replica's latch devices are 6 um wide for a low skew sigma against the data amplifiers' 2 um, so its sense nodes lag a little more (208 mV against 191 mV at tt, 85 C). The replica passes once its sense-node split exceeds its skew, and the state machine adds one step. The data amplifiers therefore see at least the replica's sense-node split at lock, and the bitlines carry the lag on top, which is why calibration locks with 400 to 830 mV on the bitlines. The split bench prints all four splits at the SAE edge of the reads after lock.
+Both amplifiers take their bitlines through 1 um PMOS pass devices until ISO rises, which the control block raises together with SAE in a read, and then decide on the split that their sense nodes hold. ISO stays high in writes and idle cycles, so the sense nodes keep the level to which PRE_N's small pull-ups and equaliser set them in the low phase. A read bitline falls by 2 to 3 mV each picosecond, and a sense node follows it through the pass device's on-resistance into the latch's gate and drain capacitance, so it trails its bitline by roughly the slope times that time constant, about 200 mV at SAE. The replica's latch devices are 6 um wide for a low skew sigma against the data amplifiers' 2 um, so its sense nodes lag a little more (208 mV against 191 mV at tt, 85 C). The replica passes once its sense-node split exceeds its skew, and the state machine adds one step. The data amplifiers therefore see at least the replica's sense-node split at lock, and the bitlines carry the lag on top, which is why calibration locks with 400 to 830 mV on the bitlines. The split bench prints all four splits at the SAE edge of the reads after lock.
 
 | Corner | Temperature | Lock code | Bitline split, worst column | Sense-node split, worst data amplifier | Replica bitline split | Replica sense-node split |
 |---|---|---|---|---|---|---|

@@ -189,7 +189,7 @@ At the lock's own corners the model agrees with the transistors of the macro ben
 
 ## Power and read timing
 
-A cycle reads when CAL is high, or when EN is high and WE low. That one term starts the delay line, gates SAE and ends the read's wordline, so a write or an idle cycle fires no SAE and Q holds. The delay line is 16 steps behind an input section of three inverter pairs. The code selects the step at which the wave starts, the steps above it never switch, and every step returns to rest together when the read ends. DLY ends the access term ahead of the wordline driver, so a read's wordline falls shortly after SAE, while a write keeps its wordline for the whole high phase.
+A cycle reads when CAL is high, or when EN is high and WE low. That one term starts the delay line, gates SAE and ends the read's wordline, so a write or an idle cycle fires no SAE and Q holds. The delay line is 16 steps behind an input section of three inverter pairs. The code selects the step at which the wave starts, the steps above it never switch, and every step returns to rest together when the read ends. A read's wordline ends from the first stage of SAE's own driver, through a stop gate on the wordline enable's last but one stage, so it falls just after SAE passes 90% of VDD, while a write keeps its wordline for the whole high phase. The amplifiers' pass devices are gated by ISO, which follows SAE in a read and stays high in writes and idle cycles, so the write bitlines no longer swing the sense nodes.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|

@@ -193,13 +193,18 @@ A cycle reads when CAL is high, or when EN is high and WE low. That one term sta
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Wordline above 90% of VDD after SAE passes 90% (row wordline_hold) | 128 ps | 214 ps | 89 ps | 56 ps | 204 ps |
-| Wordline under 10% of VDD before PRE_N falls to 90% (row precharge_gap) | 386.6 ps | 837.6 ps | 309.8 ps | 804 ps | 634 ps |
-| Lock code, calibration cycles | 8, 10 | 8, 10 | 8, 10 | 7, 9 | 8, 10 |
-| Read access | 1.4911 ns | 3.343 ns | 1.172 ns | 3.0549 ns | 2.426 ns |
-| Power, alternating reads and writes | 366.22 uW | 240.69 uW | 449.23 uW | 237.58 uW | 235.89 uW |
+| Wordline above 90% of VDD after SAE passes 90% (row wordline_hold) | 76.4 ps | 123.3 ps | 57.9 ps | 6.9 ps | 168.5 ps |
+| Wordline under 10% of VDD after SAE passes 90% (row wordline_fall) | 187.9 ps | 297 ps | 157 ps | 172 ps | 335 ps |
+| Wordline under 10% of VDD before PRE_N falls to 90% (row precharge_gap) | 369 ps | 802.4 ps | 295 ps | 775.8 ps | 609 ps |
+| Lock code, calibration cycles | 9, 11 | 8, 10 | 9, 11 | 8, 10 | 9, 11 |
+| Read access | 1.6015 ns | 3.4807 ns | 1.25 ns | 3.2607 ns | 2.5883 ns |
+| Power, alternating reads and writes | 372.16 uW | 240.40 uW | 450.83 uW | 237.36 uW | 238.42 uW |
+| Sense nodes under VDD in writes and idle cycles (row sense_write_drop) | 1.08 mV | 1.02 mV | 18.2 mV | 1.07 mV | 0.8 mV |
+| Sense nodes apart at the start of a read (row sense_start_split) | 0.044 mV | 0.11 mV | 0.026 mV | 0.103 mV | 0.053 mV |
 
-These figures are from the macro bench in `.ci/run` at commit 572da75 (schematic periphery, extracted array), with 0 errors and 32 of 32 reads timed at every corner. The block figures below are from commit 2d8b117, before the early end's pull-down was weakened from 1.0 to 0.42 um to hold the wordline longer behind SAE; the total at tt has since risen from 364.8 to 366.22 uW.
+These figures are from `signoff sim` runs of the macro bench at commit 33448d1 (schematic periphery, extracted array), with 0 errors and 32 of 32 reads timed at every corner. The wordline's fall misses its 200 ps at ss and fs, because the far-end wordline itself takes 180 to 200 ps from 90% to 10% of VDD there, and its hold behind SAE spreads by about 160 ps across the corners (see the design failures). Before the third pass the macro bench at commit 572da75 gave lock codes 8, 8, 8, 7 and 8, access 1.4911, 3.343, 1.172, 3.0549 and 2.426 ns, and 366.22 uW at tt.
+
+The block figures below are from commit 2d8b117, before the early end's pull-down was weakened from 1.0 to 0.42 um to hold the wordline longer behind SAE; the total at tt has since risen from 364.8 to 366.22 uW.
 
 The supply power by block was taken over the macro bench's power window at tt with `scripts/block_supply.py`, which gives each block's supply a 1 mOhm tap in a scratch copy of the core. The blocks add up to the bench's own total in both runs.
 

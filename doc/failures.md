@@ -129,4 +129,4 @@ The first read end pulled wlen_b high through a NAND of DLY and wlen_a. At the c
 Ending the wordline from DLY through a weakened pull-down in the stop gate held it 30 ps behind SAE at ss but 134 ps at fs, because the weak 0.42 um device slows most when hot. An inverter pair from DLY in its place tracked ss and fs within 12 ps but left the wordline 65 ps ahead of SAE at sf, where SAE's last stages, pulled down by slow NMOS, reach 90% late. The stop now starts from sae_n, the first stage of SAE's path, and sae_b's pull-down was widened from 3.5 to 5 um to sharpen SAE at sf (scratch runs of a 9-cycle copy of the macro deck with fixed pins).
 
 ## Wordline fall longer than its window at the slow corners
-The far-end wordline takes 180 to 200 ps from 90% to 10% of VDD at ss, sf and fs, because the decoder's row gate raises the driver's input through one 0.84 um PMOS into the 2/4 um driver. The wordline must still be above 90% when SAE passes 90% (wordline_hold), so the 200 ps after SAE that wordline_fall allows leaves under 20 ps for the spread of the stop path against SAE, which is about 100 ps from sf to fs. Widening that PMOS to 2 um in a scratch copy of the decoder cut the fall at ss to about 158 ps but delayed the wordline's rise by 117 ps, which would move the lock code. The decoder is unchanged and the row is open.
+The far-end wordline takes 180 to 200 ps from 90% to 10% of VDD at ss, sf and fs, because the decoder's row gate raises the driver's input through one 0.84 um PMOS into the 2/4 um driver. The wordline must still be above 90% when SAE passes 90% (wordline_hold), so the 200 ps after SAE that wordline_fall allows leaves under 20 ps for the spread of the stop path against SAE, which is about 100 ps from sf to fs. Widening that PMOS to 2 um in a scratch copy of the decoder cut the fall at ss to about 158 ps but delayed the wordline's rise by 117 ps, which would move the lock code. The decoder is unchanged and the row is open: `signoff sim` of the macro bench at commit 33448d1 gave wordline_fall 187.9, 297, 157, 172 and 335 ps at tt, ss, ff, sf and fs, with wordline_hold 76.4, 123.3, 57.9, 6.9 and 168.5 ps.

@@ -130,3 +130,6 @@ Ending the wordline from DLY through a weakened pull-down in the stop gate held 
 
 ## Wordline fall longer than its window at the slow corners
 The far-end wordline takes 180 to 200 ps from 90% to 10% of VDD at ss, sf and fs, because the decoder's row gate raises the driver's input through one 0.84 um PMOS into the 2/4 um driver. The wordline must still be above 90% when SAE passes 90% (wordline_hold), so the 200 ps after SAE that wordline_fall allows leaves under 20 ps for the spread of the stop path against SAE, which is about 100 ps from sf to fs. Widening that PMOS to 2 um in a scratch copy of the decoder cut the fall at ss to about 158 ps but delayed the wordline's rise by 117 ps, which would move the lock code. The decoder is unchanged and the row is open: `signoff sim` of the macro bench at commit 33448d1 gave wordline_fall 187.9, 297, 157, 172 and 335 ps at tt, ss, ff, sf and fs, with wordline_hold 76.4, 123.3, 57.9, 6.9 and 168.5 ps.
+
+## Power at tt that rose instead of falling
+Isolating the amplifiers in writes and narrowing the control block's drivers were meant to take the power at tt from 366.22 to under 340 uW, but `signoff sim` of the macro bench at commit 33448d1 gave 372.16 uW. In a 15-cycle scratch copy of the macro deck with fixed pins at tt, the last six cycles (three reads, two writes, one idle cycle) took 325.2 uW with the second pass's blocks, 318.4 uW with a first cut whose wordline fell 4 ps ahead of SAE, and 327.3 uW with the committed blocks, whose wordline holds 75 ps behind SAE at tt so that it still holds at sf. Gating ISO with the clock as well, so that it swings once a read and not twice a read and write pair, made no difference (328.2 uW). The read bitlines' longer swing at tt, and the lock code's step from 8 to 9 at tt, take back what the isolation saves, so the stop path's spread over the corners is what sets the power as well as wordline_fall.

@@ -3,7 +3,7 @@
 
 * data complement
 xmn0 d_n D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp0 d_n D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp0 d_n D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off in hold for a 1, and d_n settles in the low phase
 
 * BL pull-down for a 0
 * two 0.84 um devices in series sink several times the cell's access current,

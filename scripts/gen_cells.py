@@ -153,10 +153,12 @@ def decoder_lines():
     lines = header("palcap_decoder", [*ports, "VDD", "VSS"])
 
     # address complements
+    # Every decoder PMOS that is off in hold is long. The address settles in the low phase, and
+    # a wordline moves in one cycle of sixteen, so their gates seldom switch.
     lines += ["", "* address complements"]
     for bit in range(4):
-        reasons = ("each complement drives two predecode gates", None) if bit == 0 else (None, None)
-        lines += inverter(f"a{bit}", f"a{bit}_n", f"A{bit}", 0.42, 0.84, reasons)
+        reasons = ("each complement drives two predecode gates", "off in hold when the bit is high") if bit == 0 else (None, None)
+        lines += inverter(f"a{bit}", f"a{bit}_n", f"A{bit}", 0.42, 0.84, reasons, (LENGTH, LONG))
 
     # predecoders
     lines += ["", "* predecoders, NAND2 then inverter", "* each predecode line drives four NAND3 gates, about 10 fF"]
@@ -170,10 +172,10 @@ def decoder_lines():
                 first_reasons = ("two 0.84 in series match one 0.42", "0.84/1.68 for the gates and 9 fF of wire")
             lines += [mos(f"xmnp{group}{index}a", f"{line}_n", first, f"{line}_s", "n", 0.84, first_reasons[0]),
                       mos(f"xmnp{group}{index}b", f"{line}_s", second, "VSS", "n", 0.84),
-                      mos(f"xmpp{group}{index}a", f"{line}_n", first, "VDD", "p", 0.84),
-                      mos(f"xmpp{group}{index}b", f"{line}_n", second, "VDD", "p", 0.84)]
+                      mos(f"xmpp{group}{index}a", f"{line}_n", first, "VDD", "p", 0.84, None, LONG),
+                      mos(f"xmpp{group}{index}b", f"{line}_n", second, "VDD", "p", 0.84, None, LONG)]
             lines += [mos(f"xmni{group}{index}", line, f"{line}_n", "VSS", "n", 0.84),
-                      mos(f"xmpi{group}{index}", line, f"{line}_n", "VDD", "p", 1.68, first_reasons[1])]
+                      mos(f"xmpi{group}{index}", line, f"{line}_n", "VDD", "p", 1.68, first_reasons[1], LONG)]
 
     # row gates and wordline drivers
     lines += ["", "* row gates and wordline drivers",
@@ -187,7 +189,8 @@ def decoder_lines():
                   mos(f"xmnr{row}b", f"r{row}_s1", inputs[1], f"r{row}_s2", "n", 1.26),
                   mos(f"xmnr{row}c", f"r{row}_s2", inputs[2], "VSS", "n", 1.26)]
         lines += [mos(f"xmpr{row}{letter}", gate, signal, "VDD", "p", 0.84) for letter, signal in zip("abc", inputs)]
-        lines += inverter(f"w{row}", f"WL{row}", gate, 2.0, 4.0)
+        reasons = (None, "off in hold on every row, at the width of the 0.15 um driver") if row == 0 else (None, None)
+        lines += inverter(f"w{row}", f"WL{row}", gate, 2.0, 4.0, reasons, (LENGTH, LONG))
 
     # wire estimates
     lines += ["", "* wire estimates", "* predecode lines run 88 um along the array edge on metal1"]

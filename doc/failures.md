@@ -121,3 +121,13 @@ Once it printed a figure, the leak bench took 237 s of CPU at ff against a budge
 
 ## Trapezoidal integration that moved a lock code
 Trapezoidal integration, which cut the CPU of the specification's rows from 244.5 to 177.5 min (162.0 min with xtrtol = 2), was tried in place of gear on every bench at every corner at commit 2f6b889. The macro runs kept their lock codes, but the split bench locked one step higher at tt and 85 C (8 against 7), and with xtrtol = 2 one step lower at tt and -40 C (7 against 8), which moved the bitline split at SAE by 73 and 108 mV. There the replica amplifier decides close to its threshold, so the integration method alone tips the calibration. The replica's skew in the offset bench moved by up to 4.3 mV as well. Gear integration was kept for every bench; the comparison is in the verification notes.
+
+## Hold device list without a figure for 0.5 um
+The hold device list takes each off PMOS's leakage at ff from the off-current table of pfet_01v8 at 0.15, 0.18, 0.25 and 0.35 um, and a length outside it gives no figure. The control block's precharge-release chain has two PMOS at 0.5 um (xmpd2 and xmpd4, 0.84 um wide) that are off with VDD across them in every hold state, so `scripts/hold_devices.py` at commit 288f6bf printed no figure for them or for the control block's sums and ended with an error. The table needs a 0.5 um entry before the list is complete.
+
+## Power window that ngspice would not cut out
+The switching counts need the listed gates only in the macro bench's power window, but `cutout` in ngspice-45 returned the whole transient with the window set through `cut-tstart` and `cut-tstop`. The scratch copy of the macro deck therefore writes the whole run with `wrdata`, the window's bounds as two more columns, and the hold device list reads the file a line at a time.
+
+## Block supplies on the leak bench
+`scripts/block_supply.py` looks for the core instance xcore, which the leak bench does not have because its core's instances sit at the top level, so a scratch copy of the leak deck with a 0 V source into each block's supply was written by hand. With KLU, ngspice then refused the `.ic` on vdd, a node that only voltage sources touched, and the run stopped. Without KLU it ran, and its periphery current in state 1 at ff came out at 3.948 uA against 3.906 uA from the product deck at the same commit.
+

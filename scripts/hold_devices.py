@@ -373,7 +373,7 @@ CHOICES = [
     ("palcap_decoder", "xmpa", "long, address settles in the low phase"),
     ("palcap_decoder", "xmpp", "long, address settles in the low phase"),
     ("palcap_decoder", "xmpi", "long, predecode line settles in the low phase"),
-    ("palcap_decoder", "xmpw", "long at the same width, one row in sixteen moves"),
+    ("palcap_decoder", "xmpw", "long, one row in sixteen moves; 10 um keeps the lock code"),
 ]
 
 

@@ -131,3 +131,6 @@ The switching counts need the listed gates only in the macro bench's power windo
 ## Block supplies on the leak bench
 `scripts/block_supply.py` looks for the core instance xcore, which the leak bench does not have because its core's instances sit at the top level, so a scratch copy of the leak deck with a 0 V source into each block's supply was written by hand. With KLU, ngspice then refused the `.ic` on vdd, a node that only voltage sources touched, and the run stopped. Without KLU it ran, and its periphery current in state 1 at ff came out at 3.948 uA against 3.906 uA from the product deck at the same commit.
 
+## Long wordline pull-ups that moved the lock code
+With the decoder's wordline pull-ups drawn at 0.25 um and kept at 4 um, the macro bench at tt locked code 10 in place of 8, with calibration taking 12 cycles and the access 1.5861 ns against 1.4911 ns (`signoff sim` at commit 288f6bf). A scratch deck of the decoder alone showed why: from WLEN's driver to the far wordline at 50% of VDD took 97 ps longer at tt and 300 ps longer at ss, and the replica column, which hangs on the same wordlines, needed the later codes. The pull-ups are now 10 um at 0.25 um and the row gates' two address devices 2.52 um, which brought that delay within 20 ps of the 0.15 um driver at tt and 59 ps at ss, and the macro bench at commit a0966de locked code 8 at tt and ss. The slower rise of each row gate costs power, because the wide pull-up conducts against the wordline's pull-down while a wordline falls.
+

@@ -153,10 +153,12 @@ def decoder_lines():
     lines = header("palcap_decoder", [*ports, "VDD", "VSS"])
 
     # address complements
+    # Every decoder PMOS that is off in hold is long. The address settles in the low phase, and
+    # a wordline moves in one cycle of sixteen, so their gates seldom switch.
     lines += ["", "* address complements"]
     for bit in range(4):
-        reasons = ("each complement drives two predecode gates", None) if bit == 0 else (None, None)
-        lines += inverter(f"a{bit}", f"a{bit}_n", f"A{bit}", 0.42, 0.84, reasons)
+        reasons = ("each complement drives two predecode gates", "off in hold when the bit is high") if bit == 0 else (None, None)
+        lines += inverter(f"a{bit}", f"a{bit}_n", f"A{bit}", 0.42, 0.84, reasons, (LENGTH, LONG))
 
     # predecoders
     lines += ["", "* predecoders, NAND2 then inverter", "* each predecode line drives four NAND3 gates, about 10 fF"]
@@ -170,24 +172,26 @@ def decoder_lines():
                 first_reasons = ("two 0.84 in series match one 0.42", "0.84/1.68 for the gates and 9 fF of wire")
             lines += [mos(f"xmnp{group}{index}a", f"{line}_n", first, f"{line}_s", "n", 0.84, first_reasons[0]),
                       mos(f"xmnp{group}{index}b", f"{line}_s", second, "VSS", "n", 0.84),
-                      mos(f"xmpp{group}{index}a", f"{line}_n", first, "VDD", "p", 0.84),
-                      mos(f"xmpp{group}{index}b", f"{line}_n", second, "VDD", "p", 0.84)]
+                      mos(f"xmpp{group}{index}a", f"{line}_n", first, "VDD", "p", 0.84, None, LONG),
+                      mos(f"xmpp{group}{index}b", f"{line}_n", second, "VDD", "p", 0.84, None, LONG)]
             lines += [mos(f"xmni{group}{index}", line, f"{line}_n", "VSS", "n", 0.84),
-                      mos(f"xmpi{group}{index}", line, f"{line}_n", "VDD", "p", 1.68, first_reasons[1])]
+                      mos(f"xmpi{group}{index}", line, f"{line}_n", "VDD", "p", 1.68, first_reasons[1], LONG)]
 
     # row gates and wordline drivers
     lines += ["", "* row gates and wordline drivers",
-              "* 32 access gates and 68 um of metal1 make about 60 fF a wordline, so the",
-              "* driver is 2/4 um; the NAND3 stack is 1.26 um to match a 0.42 um single device"]
+              "* 32 access gates and 68 um of metal1 make about 60 fF a wordline. The pull-up,",
+              "* off in hold on every row, is 10 um at 0.25 um in place of 4 um at 0.15 um, because",
+              "* at 4 um the slower wordline moved the lock code at tt from 8 to 10."]
     for row in range(ROWS):
         gate = f"r{row}_n"
         inputs = ("WLEN", f"p0_{row % 4}", f"p1_{row // 4}")
+        reasons = ("WLEN's device stays narrow to keep WLEN's load", "2.52 speeds the wider driver's gate") if row == 0 else (None, None)
         lines += [f"* row {row}",
-                  mos(f"xmnr{row}a", gate, inputs[0], f"r{row}_s1", "n", 1.26),
-                  mos(f"xmnr{row}b", f"r{row}_s1", inputs[1], f"r{row}_s2", "n", 1.26),
-                  mos(f"xmnr{row}c", f"r{row}_s2", inputs[2], "VSS", "n", 1.26)]
+                  mos(f"xmnr{row}a", gate, inputs[0], f"r{row}_s1", "n", 1.26, reasons[0]),
+                  mos(f"xmnr{row}b", f"r{row}_s1", inputs[1], f"r{row}_s2", "n", 2.52, reasons[1]),
+                  mos(f"xmnr{row}c", f"r{row}_s2", inputs[2], "VSS", "n", 2.52)]
         lines += [mos(f"xmpr{row}{letter}", gate, signal, "VDD", "p", 0.84) for letter, signal in zip("abc", inputs)]
-        lines += inverter(f"w{row}", f"WL{row}", gate, 2.0, 4.0)
+        lines += inverter(f"w{row}", f"WL{row}", gate, 2.0, 10.0, lengths=(LENGTH, LONG))
 
     # wire estimates
     lines += ["", "* wire estimates", "* predecode lines run 88 um along the array edge on metal1"]

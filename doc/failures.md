@@ -133,3 +133,15 @@ The far-end wordline takes 180 to 200 ps from 90% to 10% of VDD at ss, sf and fs
 
 ## Power at tt that rose instead of falling
 Isolating the amplifiers in writes and narrowing the control block's drivers were meant to take the power at tt from 366.22 to under 340 uW, but `signoff sim` of the macro bench at commit 33448d1 gave 372.16 uW. In a 15-cycle scratch copy of the macro deck with fixed pins at tt, the last six cycles (three reads, two writes, one idle cycle) took 325.2 uW with the second pass's blocks, 318.4 uW with a first cut whose wordline fell 4 ps ahead of SAE, and 327.3 uW with the committed blocks, whose wordline holds 75 ps behind SAE at tt so that it still holds at sf. Gating ISO with the clock as well, so that it swings once a read and not twice a read and write pair, made no difference (328.2 uW). The read bitlines' longer swing at tt, and the lock code's step from 8 to 9 at tt, take back what the isolation saves, so the stop path's spread over the corners is what sets the power as well as wordline_fall.
+## Hold device list without a figure for 0.5 um
+The hold device list takes each off PMOS's leakage at ff from the off-current table of pfet_01v8 at 0.15, 0.18, 0.25 and 0.35 um, and a length outside it gives no figure. The control block's precharge-release chain has two PMOS at 0.5 um (xmpd2 and xmpd4, 0.84 um wide) that are off with VDD across them in every hold state, so `scripts/hold_devices.py` at commit 288f6bf printed no figure for them or for the control block's sums and ended with an error. The table needs a 0.5 um entry before the list is complete.
+
+## Power window that ngspice would not cut out
+The switching counts need the listed gates only in the macro bench's power window, but `cutout` in ngspice-45 returned the whole transient with the window set through `cut-tstart` and `cut-tstop`. The scratch copy of the macro deck therefore writes the whole run with `wrdata`, the window's bounds as two more columns, and the hold device list reads the file a line at a time.
+
+## Block supplies on the leak bench
+`scripts/block_supply.py` looks for the core instance xcore, which the leak bench does not have because its core's instances sit at the top level, so a scratch copy of the leak deck with a 0 V source into each block's supply was written by hand. With KLU, ngspice then refused the `.ic` on vdd, a node that only voltage sources touched, and the run stopped. Without KLU it ran, and its periphery current in state 1 at ff came out at 3.948 uA against 3.906 uA from the product deck at the same commit.
+
+## Long wordline pull-ups that moved the lock code
+With the decoder's wordline pull-ups drawn at 0.25 um and kept at 4 um, the macro bench at tt locked code 10 in place of 8, with calibration taking 12 cycles and the access 1.5861 ns against 1.4911 ns (`signoff sim` at commit 288f6bf). A scratch deck of the decoder alone showed why: from WLEN's driver to the far wordline at 50% of VDD took 97 ps longer at tt and 300 ps longer at ss, and the replica column, which hangs on the same wordlines, needed the later codes. The pull-ups are now 10 um at 0.25 um and the row gates' two address devices 2.52 um, which brought that delay within 20 ps of the 0.15 um driver at tt and 59 ps at ss, and the macro bench at commit a0966de locked code 8 at tt and ss. The slower rise of each row gate costs power, because the wide pull-up conducts against the wordline's pull-down while a wordline falls.
+

@@ -128,6 +128,8 @@ TOLERANCES = {
     "delay.fall_code*_ps": absolute(DELAY_STEP_PS, "ps", "two crossings on a 5 ps time step, half a step each"),
     "delay.step_m*_ps": absolute(2 * DELAY_STEP_PS, "ps", "four crossings on a 5 ps time step, half a step each"),
     "delay.step_ps": absolute(2 * DELAY_STEP_PS / 15, "ps", "four crossings on a 5 ps time step over 15 codes"),
+    "delay.energy_code*_pj": relative(1, "the specification's acceptance for power"),
+    "delay.rest_max_na": relative(3, "a leak current averaged over a short window, as the leak bench's"),
 
     # whole macro and split
     # The 500 ps ceiling does not bound a crossing, because the steps near an edge are far

@@ -27,6 +27,16 @@ LONG = 0.25
 # Inverter pairs ahead of the delay line's steps, each worth about one step of latency
 INPUT_PAIRS = 3
 
+# Step devices in um, the narrowest that keep the step near 47 ps at tt. They were
+# 3.0, 3.0, 6.0 and 8.0, which cost 1.50 pJ a read at code 8 against 1.06 now.
+# The select device is half the chain's pull-down, because its drain loads every
+# step while it switches only once a read.
+STEP_PULL_DOWN = 2.0
+STEP_SELECT = 1.0
+STEP_PULL_UP = 4.0
+FOOT = 16.0
+INJECT = 2.75
+
 
 def mos(name, drain, gate, source, kind, width, reason=None, length=LENGTH):
     body, model = ("VSS", NFET) if kind == "n" else ("VDD", PFET)
@@ -107,9 +117,9 @@ def delay_lines():
               "* falls. The inject pull-down is cut by run as well, so no step is held low",
               "* against its rest pull-up."]
     lines += inverter("run", "run", "in1", 2.5, 8.4, ("2.5 ends the read quickly", "8.4 lifts about 55 fF well before start rises"), (LENGTH, LONG))
-    lines += [mos("xmnfoot", "foot", "run", "VSS", "n", 16.0, "16 um shared by every step, only one switches at a time"),
-              mos("xmninjecta", "inject", "start", "inject_m", "n", 8.0, "two 8 um in series, so the selected step falls like a chained one"),
-              mos("xmninjectb", "inject_m", "run", "VSS", "n", 8.0),
+    lines += [mos("xmnfoot", "foot", "run", "VSS", "n", FOOT, f"{FOOT:g} um shared by every step, only one switches at a time"),
+              mos("xmninjecta", "inject", "start", "inject_m", "n", INJECT, f"two {INJECT:g} um in series, so the select device sets the injected fall"),
+              mos("xmninjectb", "inject_m", "run", "VSS", "n", INJECT),
               mos("xmpinject", "inject", "start", "VDD", "p", 1.26, "1.26 restores inject between reads")]
 
     # steps
@@ -123,23 +133,23 @@ def delay_lines():
         above = "VSS" if step == STEPS - 1 else f"step{step + 1}"
         first = step == STEPS - 1
         rest, rest_reason = 0.42, ("minimum rest pull-up, not timed" if first else None)
-        lines += [mos(f"xmnst{step}a", low, above, "foot", "n", 3.0, "3.0 pulls down the 6 um gate of its inverter" if first else None),
-                  mos(f"xmnst{step}s", low, f"s{step}", "inject", "n", 3.0, "3.0 so an injected fall matches a chained one" if first else None),
+        lines += [mos(f"xmnst{step}a", low, above, "foot", "n", STEP_PULL_DOWN, f"{STEP_PULL_DOWN} pulls down the {STEP_PULL_UP:g} um gate of its inverter" if first else None),
+                  mos(f"xmnst{step}s", low, f"s{step}", "inject", "n", STEP_SELECT, f"{STEP_SELECT}, switches once a read but loads every step" if first else None),
                   mos(f"xmpst{step}r", low, "run", "VDD", "p", rest, rest_reason),
                   mos(f"xmpst{step}a", low, above, middle, "p", 0.42, "minimum hold while the read waits" if first else None),
                   mos(f"xmpst{step}s", middle, f"s{step}", "VDD", "p", 0.42, "long, off on the selected step" if first else None, LONG)]
         if step > 0:
-            reasons = ("minimum, the fall is the rest edge", "6.0 for the rising edge at 0.25 um") if first else (None, None)
-            lines += inverter(f"up{step}", high, low, 0.42, 6.0, reasons, (LENGTH, LONG))
+            reasons = ("minimum, the fall is the rest edge", f"{STEP_PULL_UP} for the rising edge at 0.25 um") if first else (None, None)
+            lines += inverter(f"up{step}", high, low, 0.42, STEP_PULL_UP, reasons, (LENGTH, LONG))
 
     # output
     lines += ["", "* output, held low by in_n from two gate delays after IN falls",
-              "* The pull-up on step0_n is 6 um like the other steps, so step 0 sees the same load."]
+              f"* The pull-up on step0_n is {STEP_PULL_UP:g} um like the other steps, so step 0 sees the same load."]
     lines += inverter("inn", "in_n", "IN", 0.42, 1.26, ("minimum, falls long before step 0", "1.26 lifts the 8.4 um gate when IN falls"))
     lines += [mos("xmnouta", "OUT", "step0_n", "VSS", "n", 0.42),
               mos("xmnoutb", "OUT", "in_n", "VSS", "n", 0.84, "0.84 pulls OUT and the control gates down"),
-              mos("xmpouta", "out_m", "in_n", "VDD", "p", 8.4, "8.4 in series with 6.0 for about 10 fF", LONG),
-              mos("xmpoutb", "OUT", "step0_n", "out_m", "p", 6.0, None, LONG)]
+              mos("xmpouta", "out_m", "in_n", "VDD", "p", 8.4, f"8.4 in series with {STEP_PULL_UP} for about 10 fF", LONG),
+              mos("xmpoutb", "OUT", "step0_n", "out_m", "p", STEP_PULL_UP, None, LONG)]
     lines += [".ends palcap_delay"]
     return lines
 

@@ -121,3 +121,6 @@ Once it printed a figure, the leak bench took 237 s of CPU at ff against a budge
 
 ## Trapezoidal integration that moved a lock code
 Trapezoidal integration, which cut the CPU of the specification's rows from 244.5 to 177.5 min (162.0 min with xtrtol = 2), was tried in place of gear on every bench at every corner at commit 2f6b889. The macro runs kept their lock codes, but the split bench locked one step higher at tt and 85 C (8 against 7), and with xtrtol = 2 one step lower at tt and -40 C (7 against 8), which moved the bitline split at SAE by 73 and 108 mV. There the replica amplifier decides close to its threshold, so the integration method alone tips the calibration. The replica's skew in the offset bench moved by up to 4.3 mV as well. Gear integration was kept for every bench; the comparison is in the verification notes.
+
+## Narrower delay steps that slowed the step over its row
+Halving every step device of the delay line (chain pull-down 1.5 um, pull-up 3.0 um, footer 8 um, inject 4 um) cut its energy at code 8 from 1.50 to 0.98 pJ a read at tt, but the mean step grew from 47.4 to 52.3 ps, over the row delay_step (scratch copies of the delay bench at commit deaf329). The minimum-width rest and hold pull-ups and the inverter's pull-down on each step do not shrink with the rest, so each step is slower. Two-thirds of every width still gave 50.0 ps. The select device switches only once a read, but its drain loads every step, so it was narrowed to 1.0 um while the chain keeps 2.0 and 4.0 um. The step is then 47.8 ps and the energy 1.06 pJ at code 8.

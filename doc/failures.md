@@ -145,3 +145,5 @@ The switching counts need the listed gates only in the macro bench's power windo
 ## Long wordline pull-ups that moved the lock code
 With the decoder's wordline pull-ups drawn at 0.25 um and kept at 4 um, the macro bench at tt locked code 10 in place of 8, with calibration taking 12 cycles and the access 1.5861 ns against 1.4911 ns (`signoff sim` at commit 288f6bf). A scratch deck of the decoder alone showed why: from WLEN's driver to the far wordline at 50% of VDD took 97 ps longer at tt and 300 ps longer at ss, and the replica column, which hangs on the same wordlines, needed the later codes. The pull-ups are now 10 um at 0.25 um and the row gates' two address devices 2.52 um, which brought that delay within 20 ps of the 0.15 um driver at tt and 59 ps at ss, and the macro bench at commit a0966de locked code 8 at tt and ss. The slower rise of each row gate costs power, because the wide pull-up conducts against the wordline's pull-down while a wordline falls.
 
+## Narrower delay steps that slowed the step over its row
+Halving every step device of the delay line (chain pull-down 1.5 um, pull-up 3.0 um, footer 8 um, inject 4 um) cut its energy at code 8 from 1.50 to 0.98 pJ a read at tt, but the mean step grew from 47.4 to 52.3 ps, over the row delay_step (scratch copies of the delay bench at commit deaf329). The minimum-width rest and hold pull-ups and the inverter's pull-down on each step do not shrink with the rest, so each step is slower. Two-thirds of every width still gave 50.0 ps. The select device switches only once a read, but its drain loads every step, so it was narrowed to 1.0 um while the chain keeps 2.0 and 4.0 um. The step is then 47.8 ps and the energy 1.06 pJ at code 8.

@@ -207,3 +207,38 @@ The second pass's landing was read again with a clean-clone CI run of commit 2c2
      - Moderate
      - Each of the three states starts from initial conditions on every latch and storage node, with ``uic``, so no operating point is searched for. A node that ends on the other side of VDD/2 from where it was set is an error.
      - The leak bench at ff, with its CPU in the bench table; the hold-state tests in ``tests/test_gen_benches.py``.
+
+Fourth round: the periphery's third pass
+----------------------------------------
+
+The same reviewer's findings F1 to F3 and F6 concern the third pass on the periphery. The runs that cover them are those of the third pass's landing, named in the README's results table and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A read wordline that falls well before SAE freezes the bitline split early, while the sense nodes regain only part of their lag by sharing charge with the bitline, so the replica sees less split at the same SAE time and the lock codes rise by 2 to 4 steps, to 10 to 12 at ss and ff.
+     - Serious
+     - The wordline's stop starts from the first stage of SAE's own path and holds until the clock falls, so the far-end wordline falls just after SAE passes 90% of VDD. A lower bound (``wordline_hold``) and an upper bound (``wordline_fall``, 200 ps) bracket the fall, and the lock code gets a row of its own (``lock_code``, 1 to 12).
+     - The macro bench at every corner: ``wordline_hold``, ``wordline_fall``, ``lock_code``; the split bench's lock codes at both temperature ends. ``wordline_fall`` is missed at the slow corners and stands in ``signoff/pending``.
+   * - F2
+     - Delaying the amplifiers' tails until the sense nodes are isolated would change the replica's skew, which comes from its unequal channels with the bitlines attached, in size and perhaps in sign, so calibration could lock where a data column has under 100 mV or at code 0.
+     - Serious
+     - The tails keep SAE. The pass devices take ISO, which the control block raises from the same stage as SAE in a read and holds high in writes and idle cycles. The 180 to 200 mV dip of the high bitline at SAE, common to both bitlines, stays.
+     - ``replica_skew`` and ``sense_offset_sigma`` in the offset bench at every corner, ``bitline_split`` in the split bench, and the macro bench's ``sense_write_drop`` and ``sense_start_split``.
+   * - F3
+     - The power target of 330 uW could not be reached as planned: precharge costs 84 uW at tt, about evenly from writes and reads, a shorter read swing saves tens of microwatts at most at tt, and the amplifiers' output stages switch on every read of the power window.
+     - Serious
+     - The target is at most 340 uW at tt with 320 aimed, set from the power-by-block table before and after: amplifiers isolated in writes, smaller delay-line step devices and the control block's drivers at 0.18 um in place of widened 0.25 um devices.
+     - The row ``power`` and the power-by-block table in the datasheet. The 340 uW target is missed and stands in ``signoff/pending``.
+   * - F6
+     - In the read at ss the far-end wordline fell about 0.8 ns after SAE and the read bitline ended at 0.05 V (0.35 V at ff), because its off path ran through the access NOR with a minimum pull-down, the WLEN NAND, two driver stages and the row driver, against three stages to SAE.
+     - Moderate
+     - As F1. DLY no longer reaches the access term, and the stop acts on the wordline enable's last but one stage.
+     - The datasheet's reads at ss and ff, with the wordline, SAE and both bitlines; ``wordline_fall`` at every corner.

@@ -12,7 +12,9 @@ import hold_levels
 ROOT = Path(__file__).resolve().parent.parent
 
 # pfet_01v8 off current at ff, 1.95 V and 85 C with VGS 0, in nA/um by channel length
-OFF_CURRENT_NA_PER_UM = {0.15: 76.0, 0.18: 5.3, 0.25: 0.069, 0.35: 0.004}
+# The 0.5 um entry is from one device's operating point in the kit's ff models, which gives
+# 76.2, 5.27, 0.069 and 0.0037 nA/um at the other four lengths.
+OFF_CURRENT_NA_PER_UM = {0.15: 76.0, 0.18: 5.3, 0.25: 0.069, 0.35: 0.004, 0.5: 0.004}
 
 # blocks of the leak bench that are not periphery: its pin drivers, and the array and replica
 # column, which it measures on their own supply

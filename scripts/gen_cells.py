@@ -189,19 +189,19 @@ def decoder_lines():
 
     # row gates and wordline drivers
     lines += ["", "* row gates and wordline drivers",
-              "* 32 access gates and 68 um of metal1 make about 60 fF a wordline. The pull-up,",
-              "* off in hold on every row, is 10 um at 0.25 um in place of 4 um at 0.15 um, because",
-              "* at 4 um the slower wordline moved the lock code at tt from 8 to 10."]
+              "* 32 access gates and 68 um of metal1 make about 60 fF a wordline. The pull-up, off",
+              "* in hold on every row, is 4 um at 0.18 um. At 0.25 um it moved the lock code at tt",
+              "* from 8 to 10 at 4 um, and at 10 um its gate slowed the read wordline's fall."]
     for row in range(ROWS):
         gate = f"r{row}_n"
         inputs = ("WLEN", f"p0_{row % 4}", f"p1_{row // 4}")
-        reasons = ("WLEN's device stays narrow to keep WLEN's load", "2.52 speeds the wider driver's gate") if row == 0 else (None, None)
+        reason = "the NAND3 stack is 1.26 um to match a 0.42 um single device" if row == 0 else None
         lines += [f"* row {row}",
-                  mos(f"xmnr{row}a", gate, inputs[0], f"r{row}_s1", "n", 1.26, reasons[0]),
-                  mos(f"xmnr{row}b", f"r{row}_s1", inputs[1], f"r{row}_s2", "n", 2.52, reasons[1]),
-                  mos(f"xmnr{row}c", f"r{row}_s2", inputs[2], "VSS", "n", 2.52)]
+                  mos(f"xmnr{row}a", gate, inputs[0], f"r{row}_s1", "n", 1.26, reason),
+                  mos(f"xmnr{row}b", f"r{row}_s1", inputs[1], f"r{row}_s2", "n", 1.26),
+                  mos(f"xmnr{row}c", f"r{row}_s2", inputs[2], "VSS", "n", 1.26)]
         lines += [mos(f"xmpr{row}{letter}", gate, signal, "VDD", "p", 0.84) for letter, signal in zip("abc", inputs)]
-        lines += inverter(f"w{row}", f"WL{row}", gate, 2.0, 10.0, lengths=(LENGTH, LONG))
+        lines += inverter(f"w{row}", f"WL{row}", gate, 2.0, 4.0, lengths=(LENGTH, 0.18))
 
     # wire estimates
     lines += ["", "* wire estimates", "* predecode lines run 88 um along the array edge on metal1"]

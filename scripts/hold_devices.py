@@ -375,7 +375,7 @@ CHOICES = [
     ("palcap_decoder", "xmpa", "long, address settles in the low phase"),
     ("palcap_decoder", "xmpp", "long, address settles in the low phase"),
     ("palcap_decoder", "xmpi", "long, predecode line settles in the low phase"),
-    ("palcap_decoder", "xmpw", "long, one row in sixteen moves; 10 um keeps the lock code"),
+    ("palcap_decoder", "xmpw", "middle, one row in sixteen moves; at 0.25 um the wordline rose late or fell slowly"),
 ]
 
 

@@ -84,10 +84,10 @@ class Netlist(unittest.TestCase):
 
     def test_length_outside_the_table_fails(self):
         print("checking that a length outside the table fails")
-        for length in (0.2, 0.5, 0.15001):
+        for length in (0.2, 0.4, 0.15001):
             with self.assertRaises(ValueError):
                 hold_devices.off_current(length)
-        _, rows = resolved(netlist(high_length=0.5))
+        _, rows = resolved(netlist(high_length=0.4))
         self.assertEqual([values for device, values in rows if device.path == "xt.xmp1"], [[None]])
         sums, totals = hold_devices.block_sums(rows, 1)
         self.assertEqual(totals, [None])

@@ -63,12 +63,44 @@ The leak bench (`benches/leak.sp`) sets three such states from initial condition
 
 | State | Array | Periphery | Total |
 |---|---|---|---|
-| 1 | 0.0038 uA | 7.88 uA | 7.88 uA |
-| 2 | 0.0038 uA | 5.27 uA | 5.28 uA |
-| 3 | 0.0038 uA | 6.51 uA | 6.52 uA |
-| clock stopped high after a read of word 10 (information) | | | 8.24 uA |
+| 1 | 0.0039 uA | 0.196 uA | 0.199 uA |
+| 2 | 0.0039 uA | 0.215 uA | 0.219 uA |
+| 3 | 0.0039 uA | 0.206 uA | 0.209 uA |
+| clock stopped high after a read of word 10 (information) | | | 3.51 uA |
 
-These figures are from the leak bench in `.ci/run` at commit 572da75 (1.95 V, 85 C, extracted array, gear integration). Each is the average supply current from 20 to 40 ns after the start; a 400 ns run of state 1 gave 7.94 uA from 380 to 400 ns, so the figure is settled to about 2%. The stretch row's 1 uA at ff is missed, as `signoff/pending` records; at tt the largest state took 0.051 uA (`signoff sim signoff/palcap.toml leak --corner tt` at commit 67129de).
+These figures are from the leak bench at ff (1.95 V, 85 C, extracted array, gear integration), `signoff sim signoff/palcap.toml leak --corner ff` at commit 853ddac. Each is the average supply current from 20 to 40 ns after the start. The stretch row's 1 uA is met, and so is the aim of 0.3 uA. Before the third pass the same bench gave 7.88, 5.28 and 6.52 uA (`.ci/run` at commit 572da75).
+
+### Hold leakage by device
+
+Every PMOS that is off with VDD across it in one of the three hold states is listed by `scripts/hold_devices.py`, which resolves each node's level in each state from the netlists, as the leak bench's own level checks do. Its leakage bound is the width times the off current of its length from the table below (one device's operating point at ff, 1.95 V, 85 C, VGS 0), and a stack of off devices counts once, at its smallest device. The gate's switchings are its crossings of VDD/2 in the macro bench's power window at tt (four reads and four writes), from a scratch copy of the macro deck at commit f614806 that wrote those gates out, whose logic is that of commit 853ddac. Where the gate moves in every cycle and little width is off, the device stays at 0.15 um; where timing has slack it takes 0.25 um at its width; drivers on the read path that switch in every read take 0.18 um, which keeps most of the 0.15 um drive at far less gate area than a widened 0.25 um device.
+
+| Channel length | pfet_01v8 off current at ff |
+|---|---|
+| 0.15 um | 76 nA/um |
+| 0.18 um | 5.3 nA/um |
+| 0.25 um | 0.069 nA/um |
+| 0.35 um | 0.004 nA/um |
+| 0.5 um | 0.004 nA/um |
+
+The list below groups repeated instances. The leakage is the bound at ff summed over the group, in nA, in states 1, 2 and 3.
+
+| Block | Devices | W (um) | L (um) | Bound, states 1/2/3 (nA) | Switchings in the power window | Choice |
+|---|---|---|---|---|---|---|
+| input latches (22) | data-side input pull-up xmp2, storage pull-up xmp4 | 0.42 | 0.25 | 0.64/0.64/0.64 | 0 to 8 | data settles in the low phase |
+| input latches (22) | keeper xmp6, under a long xmp5 | 0.42 | 0.15 | 0/0.64/0.32 | 16 | clock complement switches every cycle |
+| input latches (22) | output pull-up xmp7 | 1.0 | 0.25 | 1.52/0/0.76 | 0 to 8 | output settles in the low phase |
+| write drivers (16) | data complement xmp0 | 0.84 | 0.25 | 0/0.93/0.46 | 4 | settles in the low phase |
+| decoder | address complements, predecoder NAND2 and inverters (24 devices) | 0.84 to 1.68 | 0.25 | 0.93/1.16/1.04 | 0 to 4 | address settles in the low phase |
+| decoder | wordline pull-ups xmpw0 to xmpw15 | 4.0 | 0.18 | 339/339/339 | 0 to 4 | one row in sixteen moves, and at 0.25 um the wordline rose late or fell slowly |
+| control | clock, START, WLEN, PRE_N, SAE, ISO and WEN_I drivers and the stop path (10 devices) | 0.84 to 9.0 | 0.18 | 153/153/180 | 8 or 16 | timed, switch every cycle or every read |
+| control | access, read and write terms, precharge release (13 devices) | 0.84 to 1.68 | 0.25 or 0.5 | 0.38/0.41/0.64 | 0 to 16 | timing slack |
+| delay line | step pull-ups, select, input section (54 devices) | 0.42 to 8.4 | 0.25 | 6.6/6.7/6.6 | 0 to 8 | idle between reads |
+| data amplifiers (16) | set and reset NOR pull-ups xmsp2, xmrp2, stacked with long xmsp1, xmrp1 | 2.0 | 0.15 | 4.4/4.4/4.4 | 4 | sense nodes switch every read |
+| data amplifiers (16) | output latch xmlp2, xmlp4 and Q driver xmdp | 2.0, 3.0 | 0.25 | 5.5/2.2/3.9 | 4 | output settles after SAE, with slack |
+| replica amplifier | as the data amplifiers | 2.0, 3.0 | 0.15, 0.25 | 0.62/0.41/0.41 | 0 to 8 | as the data amplifiers |
+| sum | | | | 513/510/539 | | |
+
+The bounds add up to about 0.5 uA, while the leak bench measures about 0.2 uA, because the kit's wider devices leak less per micron than the 1 um device of the table: the 16 wordline pull-ups at 0.18 um, 339 nA by the table, raised the bench's figure by only 8 nA over 10 um pull-ups at 0.25 um (`signoff sim` at commits f614806 and 853ddac).
 
 ### Calibration logic
 
@@ -224,7 +256,7 @@ The supply power by block was taken over the macro bench's power window at tt wi
 
 The early wordline saves less than planned, because the bitlines already carry most of their read swing at SAE, and the long-channel control block and the delay line's large step devices (1.5 pJ a read at tt) cost more than the gating saves. The second pass's target of 300 uW is therefore missed and stands on the open list.
 
-The hold leakage by block at ff before the second pass was 1.16 uA in the latches, 1.28 uA in the control block, 1.80 uA in the delay line, 2.81 uA in the decoder, 2.52 uA in the data amplifiers and 0.22 uA in the replica amplifier, with 3.6 nA in the array (`scripts/block_supply.py leak` at commit 65d4370, 9.80 uA in all from a converged operating point). The delay line now leaks 1.03 nA at rest at ff.
+The hold leakage by block at ff before the second pass was 1.16 uA in the latches, 1.28 uA in the control block, 1.80 uA in the delay line, 2.81 uA in the decoder, 2.52 uA in the data amplifiers and 0.22 uA in the replica amplifier, with 3.6 nA in the array (`scripts/block_supply.py leak` at commit 65d4370, 9.80 uA in all from a converged operating point). The delay line now draws about 28 nA at rest at ff in each hold state (a scratch copy of the leak bench with the delay line on its own supply, commit 8b46b52).
 
 ![Read at ss](palcap_read_ss.png)
 

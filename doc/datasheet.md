@@ -225,16 +225,16 @@ A cycle reads when CAL is high, or when EN is high and WE low. That one term sta
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Wordline above 90% of VDD after SAE passes 90% (row wordline_hold) | 76.4 ps | 123.3 ps | 57.9 ps | 6.9 ps | 168.5 ps |
-| Wordline under 10% of VDD after SAE passes 90% (row wordline_fall) | 187.9 ps | 297 ps | 157 ps | 172 ps | 335 ps |
-| Wordline under 10% of VDD before PRE_N falls to 90% (row precharge_gap) | 369 ps | 802.4 ps | 295 ps | 775.8 ps | 609 ps |
-| Lock code, calibration cycles | 9, 11 | 8, 10 | 9, 11 | 8, 10 | 9, 11 |
-| Read access | 1.6015 ns | 3.4807 ns | 1.25 ns | 3.2607 ns | 2.5883 ns |
-| Power, alternating reads and writes | 372.16 uW | 240.40 uW | 450.83 uW | 237.36 uW | 238.42 uW |
-| Sense nodes under VDD in writes and idle cycles (row sense_write_drop) | 1.08 mV | 1.02 mV | 18.2 mV | 1.07 mV | 0.8 mV |
-| Sense nodes apart at the start of a read (row sense_start_split) | 0.044 mV | 0.11 mV | 0.026 mV | 0.103 mV | 0.053 mV |
+| Wordline above 90% of VDD after SAE passes 90% (row wordline_hold) | 82 ps | 133.4 ps | 62.5 ps | 15 ps | 174.3 ps |
+| Wordline under 10% of VDD after SAE passes 90% (row wordline_fall, at most 200 ps) | 194 ps | 309 ps, missed | 162 ps | 181 ps | 341 ps, missed |
+| Wordline under 10% of VDD before PRE_N falls to 90% (row precharge_gap) | 361 ps | 797 ps | 288.3 ps | 761 ps | 603.5 ps |
+| Lock code, calibration cycles | 10, 12 | 10, 12 | 10, 12 | 9, 11 | 9, 11 |
+| Read access | 1.6478 ns | 3.663 ns | 1.2853 ns | 3.3133 ns | 2.5959 ns |
+| Power, alternating reads and writes | 361.16 uW | 230.83 uW | 430.27 uW | 222.71 uW | 227.50 uW |
+| Sense nodes under VDD in writes and idle cycles (row sense_write_drop) | 1.08 mV | 1.04 mV | 18.3 mV | 1.08 mV | 0.80 mV |
+| Sense nodes apart at the start of a read (row sense_start_split) | 0.044 mV | 0.11 mV | 0.027 mV | 0.097 mV | 0.057 mV |
 
-These figures are from `signoff sim` runs of the macro bench at commit 33448d1 (schematic periphery, extracted array), with 0 errors and 32 of 32 reads timed at every corner. The wordline's fall misses its 200 ps at ss and fs, because the far-end wordline itself takes 180 to 200 ps from 90% to 10% of VDD there, and its hold behind SAE spreads by about 160 ps across the corners (see the design failures). Before the third pass the macro bench at commit 572da75 gave lock codes 8, 8, 8, 7 and 8, access 1.4911, 3.343, 1.172, 3.0549 and 2.426 ns, and 366.22 uW at tt.
+These figures are from `signoff sim signoff/palcap.toml macro` at commit 853ddac (schematic periphery, extracted array), with 0 errors and 32 of 32 reads timed at every corner. The wordline's fall misses its 200 ps at ss and fs, because the far-end wordline itself takes about 200 ps from 90% to 10% of VDD there, and its hold behind SAE spreads by about 160 ps across the corners (see the design failures and `signoff/pending`). The lock codes are two steps above those before the third pass at tt, ss, ff and sf, one step at fs. Before the third pass the macro bench at commit 572da75 gave lock codes 8, 8, 8, 7 and 8, access 1.4911, 3.343, 1.172, 3.0549 and 2.426 ns, and 366.22 uW at tt.
 
 The block figures below are from commit 2d8b117, before the early end's pull-down was weakened from 1.0 to 0.42 um to hold the wordline longer behind SAE; the total at tt has since risen from 364.8 to 366.22 uW.
 

@@ -236,25 +236,23 @@ A cycle reads when CAL is high, or when EN is high and WE low. That one term sta
 
 These figures are from `signoff sim signoff/palcap.toml macro` at commit 853ddac (schematic periphery, extracted array), with 0 errors and 32 of 32 reads timed at every corner. The wordline's fall misses its 200 ps at ss and fs, because the far-end wordline itself takes about 200 ps from 90% to 10% of VDD there, and its hold behind SAE spreads by about 160 ps across the corners (see the design failures and `signoff/pending`). The lock codes are two steps above those before the third pass at tt, ss, ff and sf, one step at fs. Before the third pass the macro bench at commit 572da75 gave lock codes 8, 8, 8, 7 and 8, access 1.4911, 3.343, 1.172, 3.0549 and 2.426 ns, and 366.22 uW at tt.
 
-The block figures below are from commit 2d8b117, before the early end's pull-down was weakened from 1.0 to 0.42 um to hold the wordline longer behind SAE; the total at tt has since risen from 364.8 to 366.22 uW.
+The supply power by block was taken over the macro bench's power window at tt with `scripts/block_supply.py`, which gives each block's supply a 1 mOhm tap in a scratch copy of the core (`python3 scripts/block_supply.py macro --corner tt --blocks all`). The blocks add up to the bench's own total in both runs. The third pass changed the column "After" from the column "Before".
 
-The supply power by block was taken over the macro bench's power window at tt with `scripts/block_supply.py`, which gives each block's supply a 1 mOhm tap in a scratch copy of the core. The blocks add up to the bench's own total in both runs.
-
-| Block | Before (uW, commit 65d4370) | After (uW, commit 2d8b117) |
+| Block | Before (uW, commit deaf329) | After (uW, commit 853ddac) |
 |---|---|---|
-| input latches (22) | 16.0 | 16.2 |
-| control | 50.9 | 59.6 |
-| delay line | 31.0 | 36.9 |
-| decoder | 14.7 | 14.1 |
-| array | 63.5 | 70.8 |
-| replica column | 0.0 | 0.0 |
-| precharge (17) | 89.5 | 84.0 |
-| write drivers (16) | 1.4 | 1.4 |
-| data amplifiers (16) | 85.9 | 78.8 |
-| replica amplifier | 3.4 | 3.1 |
-| total | 356.2 | 364.8 |
+| input latches (22) | 16.15 | 17.17 |
+| control | 59.60 | 66.91 |
+| delay line | 36.81 | 28.75 |
+| decoder | 14.10 | 14.37 |
+| array | 70.89 | 79.66 |
+| replica column | 0.00 | 0.00 |
+| precharge (17) | 85.21 | 69.25 |
+| write drivers (16) | 1.42 | 1.44 |
+| data amplifiers (16) | 78.84 | 78.98 |
+| replica amplifier | 3.16 | 4.63 |
+| total | 366.20 | 361.16 |
 
-The early wordline saves less than planned, because the bitlines already carry most of their read swing at SAE, and the long-channel control block and the delay line's large step devices (1.5 pJ a read at tt) cost more than the gating saves. The second pass's target of 300 uW is therefore missed and stands on the open list.
+The read wordline that falls just after SAE saves 16 uW of precharge, because a read's bitline now stops near 0.3 V at ss instead of near VSS, and the delay line's narrower steps save 8 uW (1.06 pJ a read at code 8 at tt against 1.50 pJ, delay bench). The control block, which now also drives ISO and the wordline's stop, rose by 7 uW, and the array by 9 uW with the lock code at tt at 10 against 8, which keeps each read's wordline up about two steps longer. The amplifiers' total hardly moved (78.84 to 78.98 uW) with their isolation in writes and their longer output devices. The target of 340 uW at tt is missed and stands in `signoff/pending`; the row power (400 uW) is met.
 
 The hold leakage by block at ff before the second pass was 1.16 uA in the latches, 1.28 uA in the control block, 1.80 uA in the delay line, 2.81 uA in the decoder, 2.52 uA in the data amplifiers and 0.22 uA in the replica amplifier, with 3.6 nA in the array (`scripts/block_supply.py leak` at commit 65d4370, 9.80 uA in all from a converged operating point). The delay line now draws about 28 nA at rest at ff in each hold state (a scratch copy of the leak bench with the delay line on its own supply, commit 8b46b52).
 

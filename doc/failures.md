@@ -143,13 +143,13 @@ The switching counts need the listed gates only in the macro bench's power windo
 `scripts/block_supply.py` looks for the core instance xcore, which the leak bench does not have because its core's instances sit at the top level, so a scratch copy of the leak deck with a 0 V source into each block's supply was written by hand. With KLU, ngspice then refused the `.ic` on vdd, a node that only voltage sources touched, and the run stopped. Without KLU it ran, and its periphery current in state 1 at ff came out at 3.948 uA against 3.906 uA from the product deck at the same commit.
 
 ## Long wordline pull-ups that moved the lock code
-With the decoder's wordline pull-ups drawn at 0.25 um and kept at 4 um, the macro bench at tt locked code 10 in place of 8, with calibration taking 12 cycles and the access 1.5861 ns against 1.4911 ns (`signoff sim` at commit 288f6bf). A scratch deck of the decoder alone showed why: from WLEN's driver to the far wordline at 50% of VDD took 97 ps longer at tt and 300 ps longer at ss, and the replica column, which hangs on the same wordlines, needed the later codes. The pull-ups are now 10 um at 0.25 um and the row gates' two address devices 2.52 um, which brought that delay within 20 ps of the 0.15 um driver at tt and 59 ps at ss, and the macro bench at commit a0966de locked code 8 at tt and ss. The slower rise of each row gate costs power, because the wide pull-up conducts against the wordline's pull-down while a wordline falls.
+With the decoder's wordline pull-ups drawn at 0.25 um and kept at 4 um, the macro bench at tt locked code 10 in place of 8, with calibration taking 12 cycles and the access 1.5861 ns against 1.4911 ns (`signoff sim` at commit 288f6bf). A scratch deck of the decoder alone showed why: from WLEN's driver to the far wordline at 50% of VDD took 97 ps longer at tt and 300 ps longer at ss, and the replica column, which hangs on the same wordlines, needed the later codes. The pull-ups were then drawn 10 um at 0.25 um and the row gates' two address devices 2.52 um, which brought that delay within 20 ps of the 0.15 um driver at tt and 59 ps at ss, and the macro bench at commit a0966de locked code 8 at tt and ss. The slower rise of each row gate costs power, because the wide pull-up conducts against the wordline's pull-down while a wordline falls.
 
 ## Narrower delay steps that slowed the step over its row
 Halving every step device of the delay line (chain pull-down 1.5 um, pull-up 3.0 um, footer 8 um, inject 4 um) cut its energy at code 8 from 1.50 to 0.98 pJ a read at tt, but the mean step grew from 47.4 to 52.3 ps, over the row delay_step (scratch copies of the delay bench at commit deaf329). The minimum-width rest and hold pull-ups and the inverter's pull-down on each step do not shrink with the rest, so each step is slower. Two-thirds of every width still gave 50.0 ps. The select device switches only once a read, but its drain loads every step, so it was narrowed to 1.0 um while the chain keeps 2.0 and 4.0 um. The step is then 47.8 ps and the energy 1.06 pJ at code 8.
 
 ## Wide wordline pull-ups that slowed the read wordline's fall
-The decoder's 10 um wordline pull-ups at 0.25 um kept the lock code at 8 on their own, but together with the read wordline's stop from sae_n they tripled the load on each row gate's output, which the row gate raises through one 0.84 um PMOS when WLEN falls. In the macro bench at commit f614806 the far-end wordline then took 268 to 545 ps after SAE passed 90% of VDD to fall under 10%, against 157 to 335 ps with 4 um pull-ups at 0.15 um, and the precharge gap fell to 180 ps at ff. The pull-ups are now 4 um at 0.18 um. The leak bench at ff gave 0.219 uA in the worst hold state with them, against 0.210 uA with the 10 um ones, because the kit's 4 um device at 0.18 um leaks far less than the single-device figure of 5.3 nA/um.
+The decoder's 10 um wordline pull-ups at 0.25 um kept the lock code at 8 on their own, but together with the read wordline's stop from sae_n they tripled the load on each row gate's output, which the row gate raises through one 0.84 um PMOS when WLEN falls. In the macro bench at commit f614806 the far-end wordline then took 268 to 545 ps after SAE passed 90% of VDD to fall under 10%, against 157 to 335 ps with 4 um pull-ups at 0.15 um at commit 33448d1, and the precharge gap fell to 180 ps at ff. The pull-ups are now 4 um at 0.18 um. The leak bench at ff gave 0.219 uA in the worst hold state with them, against 0.210 uA with the 10 um ones, because the kit's 4 um device at 0.18 um leaks far less than the single-device figure of 5.3 nA/um.
 
 ## Read wordline stop that could not be made to track SAE at every corner
 Scratch runs of a short read deck at fixed codes, outside the product, tried two more ways to meet the 200 ps window after SAE for the far-end wordline's fall. A row gate with a 2 um PMOS on WLEN and a 3 um driver pull-down cut the fall from 90% to 10% of VDD at ss from about 200 to 130 ps, but the stop from sae_n then let the wordline fall 70 ps before SAE passed 90% at sf and 125 ps after it at fs, so the hold row fails at sf whenever the fall row is met at fs. A stop taken from SAE itself, through a NAND with wlen_a, held the wordline 430 ps behind SAE at ss. The path from sae_n to the wordline has three PMOS and three NMOS transitions against two PMOS and one NMOS from sae_n to SAE, so the skewed corners pull the two apart by about 190 ps. Meeting the window needs a pull-down on each wordline driven from a copy of SAE's last stage, with the drivers' supply held off until WLEN has fallen, so the row wordline_fall stays open.

@@ -23,27 +23,33 @@ PALCAP is a 16-word by 16-bit radiation-tolerant SRAM macro on SKY130 for a spac
 
 ## Results
 
-Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit 572da75, with the extracted array and cells and the second-pass periphery (one read term, a delay line that runs only in reads, an early read wordline and a long-channel control block) as schematics. That run ended in SIGNOFF PASS for both `signoff/palcap.toml` and `signoff/palcap_array.toml`, and all four planted faults were caught. It took 43.9 min of wall time and 243.8 min of CPU on 8 cores, against targets of 40 and 180 min; both are missed, as `signoff/pending` records. The whole table is left in `build/signoff/palcap/spec/table.md`. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure of the specification with its source, whether it was taken before or after calibration, and its run, together with the timed model, its sweep and the plots.
+Every figure below was printed by `.ci/run` (`make test`) on a clean clone of commit be442d7, with the extracted array and cells and the third-pass periphery (a read wordline that ends from SAE's first stage, amplifiers isolated from the bitlines outside reads, and channel lengths chosen device by device) as schematics. `signoff/palcap.toml` ended in SIGNOFF OPEN, because the project's row wordline_fall is missed at ss and fs and stands in `signoff/pending`, and `signoff/palcap_array.toml` ended in SIGNOFF PASS. All four planted faults were caught. It took 57.8 min of wall time and 308.3 min of CPU on 8 cores, against targets of 40 and 180 min, which `signoff/pending` records as missed. The whole table is left in `build/signoff/palcap/spec/table.md`. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure of the specification with its source, whether it was taken before or after calibration, and its run, together with the timed model, its sweep and the plots.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | Wrong bits, whole macro (function_tt, function) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Lock code, calibration cycles | none | 8, 10 | 8, 10 | 8, 10 | 7, 9 | 8, 10 |
+| Lock code (lock_code, the project's) | 1 to 12 | 10 | 10 | 10 | 9 | 9 |
 | Timed reads | 32 planned | 32 | 32 | 32 | 32 | 32 |
-| Read access, CLK to slowest Q | at most 8 ns | 1.4911 ns | 3.343 ns | 1.172 ns | 3.0549 ns | 2.426 ns |
-| Supply power, alternating reads and writes | at most 400 uW at tt | 366.22 uW | 240.69 uW | 449.23 uW (not a row) | 237.58 uW | 235.89 uW |
-| Wordline's hold above 90% of VDD after SAE passes 90% (wordline_hold, the project's) | at least 0 ps | 128 ps | 214 ps | 89 ps | 56 ps | 204 ps |
-| Wordline under 10% of VDD before precharge turns on (precharge_gap, the project's) | at least 0 ps | 386.6 ps | 837.6 ps | 309.8 ps | 804 ps | 634 ps |
-| Bitline split at SAE, worst column, 1.45 V, -40 and 85 C | at least 100 mV | 632.9, 366.6 mV | 562.5, 383.2 mV | 545.6, 409.7 mV | 724.9, 457.1 mV | 464.9, 358.2 mV |
-| Split on the sense nodes, worst data amplifier, -40 and 85 C | none | 272.2, 218.4 mV | 235.4, 236.2 mV | 217.3, 245.1 mV | 205.1, 229.0 mV | 246.8, 249.1 mV |
-| Lock code of the split bench, -40 and 85 C | none | 8, 7 | 8, 8 | 7, 7 | 7, 7 | 8, 8 |
-| Hold leakage, clock stopped low, largest of three hold states (stretch) | at most 1 uA at ff | | | 7.88 uA, missed | | |
-| Model access against the transistors (model_access; model against extracted) | within 15% at tt | 1.498% | | | | |
-| Model lock code (model_lock_code, the project's; model) | 2 to 12 | 8 | 7 | 8 | 6 | 8 |
-| Logic testbench failures (logic_bench; model and RTL in Icarus) | 0 | 0 of 42 cases | | | | |
+| Read access, CLK to slowest Q | at most 8 ns | 1.6478 ns | 3.663 ns | 1.2853 ns | 3.3133 ns | 2.5959 ns |
+| Supply power, alternating reads and writes | at most 400 uW at tt | 361.16 uW | | | | |
+| Wordline's hold above 90% of VDD after SAE passes 90% (wordline_hold, the project's) | at least 0 ps | 82 ps | 133.4 ps | 62.5 ps | 15 ps | 174.3 ps |
+| Wordline under 10% of VDD after SAE passes 90% (wordline_fall, the project's) | at most 200 ps | 194 ps | 309 ps, missed | 162 ps | 181 ps | 341 ps, missed |
+| Wordline under 10% of VDD before precharge turns on (precharge_gap, the project's) | at least 0 ps | 361 ps | 797 ps | 288.3 ps | 761 ps | 603.5 ps |
+| Sense nodes under VDD in writes (sense_write_drop, the project's) | at most 50 mV | 1.08 mV | 1.04 mV | 18.3 mV | 1.08 mV | 0.80 mV |
+| Sense nodes apart at the start of a read (sense_start_split, the project's) | at most 5 mV | 0.044 mV | 0.11 mV | 0.027 mV | 0.097 mV | 0.057 mV |
+| Bitline split at SAE, worst column, 1.45 V, -40 and 85 C | at least 100 mV | 462.4, 332.7 mV | 519.6, 365.1 mV | 494.2, 355.1 mV | 645.1, 395.8 mV | 349.4, 281.2 mV |
+| Split on the sense nodes, worst data amplifier, -40 and 85 C | none | 228.4, 221.2 mV | 253.9, 243.7 mV | 257.9, 241.5 mV | 237.1, 223.4 mV | 206.7, 203.2 mV |
+| Lock code of the split bench, -40 and 85 C | none | 9, 9 | 10, 10 | 9, 9 | 9, 9 | 9, 9 |
+| Replica skew, smallest of 30 samples (replica_skew, the project's) | at least 120 mV | 143.4 mV | 129.5 mV | 169.2 mV | 128.1 mV | 156.0 mV |
+| Hold leakage, clock stopped low, largest of three hold states (stretch) | at most 1 uA at ff | | | 0.219 uA, met | | |
+| Model access against the transistors (model_access; model against extracted) | within 15% at tt | 1.458% | | | | |
+| Model lock code (model_lock_code, the project's; model) | 2 to 12 | 10 | 9 | 10 | 9 | 10 |
+| Logic testbench failures (logic_bench; model and RTL in Icarus) | 0 | 0 | | | | |
 | Routed calibration logic, setup and hold slack, violations (routed netlist) | at least 0 ns, 0 | 0.2519 ns (ss_n40C_1v44), 0.1705 ns (ff_n40C_1v95), 0 | | | | |
 
-The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The rows from wrong bits to hold leakage are transistor figures of the macro, split and leak benches, which simulate Magic's extraction of the drawn array and cells with the schematic periphery and replica column; the model, logic and flow rows name their own source. The critical charge, ratio, read SNM, offset, skew, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and in the datasheet. All four planted faults were caught (657 s for the faults check of `signoff/palcap.toml` and 4 s for that of `signoff/palcap_array.toml`).
+The macro runs at each corner's own supply and temperature (tt 1.8 V, 27 C; ss and sf 1.45 V, -40 C; ff 1.95 V, 85 C; fs 1.45 V, 85 C), and every figure is taken after calibration. The rows from wrong bits to hold leakage are transistor figures of the macro, split, offset and leak benches, which simulate Magic's extraction of the drawn array and cells with the schematic periphery and replica column; the model, logic and flow rows name their own source. The critical charge, ratio, read SNM, offset sigma, delay step and cosim rows were all met in the same run; their figures are in `build/signoff/palcap/spec/table.md` of that run and in the datasheet.
+
+Three aims of the third pass are not met, and `signoff/pending` lists them: the read wordline's fall within 200 ps of SAE at ss and fs, the power target of 340 uW at tt (361.16 uW against 366.22 uW before the pass), and lock codes within one step of those before the pass (8, 8, 8, 7 and 8 at commit 572da75). The macro runs' and `make test`'s time budgets stay missed as well.
 
 ### Drawn core
 

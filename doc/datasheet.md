@@ -135,24 +135,24 @@ The logic then locks the first passing code plus one, or 15 with FAIL. A strike 
 
 | Parameter | Deck | tt, 1.8 V, 27 C |
 |---|---|---|
-| t_offset, CLK to DLY at code 0 | `benches/model_sae.sp`: least-squares line through all 16 codes | 496.8 ps |
-| t_step | as above | 48.34 ps |
-| t_dly_sae, into 17 amplifiers | as above, mean of 16 codes | 276.4 ps |
-| t_sae_q, at 20 fF | as above, slower Q edge | 343.6 ps |
-| t_wordline, CLK to the wordline at the replica column | `benches/model_wordline.sp` (latches, control, decoder, extracted array, replica column) | 854.7 ps |
+| t_offset, CLK to DLY at code 0 | `benches/model_sae.sp`: least-squares line through all 16 codes | 462.1 ps |
+| t_step | as above | 49.09 ps |
+| t_dly_sae, into 17 amplifiers | as above, mean of 16 codes | 247.1 ps |
+| t_sae_q, at 20 fF | as above, slower Q edge | 469.8 ps |
+| t_wordline, CLK to the wordline at the replica column | `benches/model_wordline.sp` (latches, control, decoder, extracted array, replica column) | 889.5 ps |
 | I_cell, replica column with its bitline 150 mV down | `benches/model_cell.sp` | 79.22 uA |
-| C_bl, I_cell over the split's slope from 50 to 250 mV | `benches/model_wordline.sp` | 43.13 fF |
-| t_lag, sense nodes behind the bitline split at the skew | as above | 93.8 ps |
-| skew of the replica amplifier | `benches/model_skew.sp` | 219.5 mV |
+| C_bl, I_cell over the split's slope from 50 to 250 mV | `benches/model_wordline.sp` | 45.74 fF |
+| t_lag, sense nodes behind the bitline split at the skew | as above | 96.4 ps |
+| skew of the replica amplifier | `benches/model_skew.sp` | 217.4 mV |
 | critical charge of the extracted cell | `benches/qcrit.sp` at the corner's own supply and temperature | 64.96 fC |
 
-The model bench (`scripts/model_bench.py`, the command bench `model`) runs these decks through signoff's header and netlist, runs the model in Icarus, and at tt runs a short whole-macro reference (`benches/model_reference.sp`: calibration, two writes and four timed reads) in transistors. The parameters were printed by the model bench in `.ci/run` at commit 572da75.
+The model bench (`scripts/model_bench.py`, the command bench `model`) runs these decks through signoff's header and netlist, runs the model in Icarus, and at tt runs a short whole-macro reference (`benches/model_reference.sp`: calibration, two writes and four timed reads) in transistors. The parameters were printed by the model bench in `.ci/run` at commit be442d7.
 
 | Figure | Model | Transistors | Row |
 |---|---|---|---|
-| Read access at tt | 1.504 ns | 1.4818 ns | model_access: 1.498%, at most 15% |
-| Lock code at tt | 8 | 8 | model_lock_code: 2 to 12 at every corner |
-| Calibration cycles at tt | 10 | 10 | |
+| Read access at tt | 1.670 ns | 1.646 ns | model_access: 1.458%, at most 15% |
+| Lock code at tt | 10 | 10 | model_lock_code: 2 to 12 at every corner |
+| Calibration cycles at tt | 12 | 12 | |
 | Upset check | a strike 5% under the critical charge leaves the bit, 5% over flips it | | model_upset_check: 0 errors at every corner |
 
 ### Model sweep
@@ -234,7 +234,7 @@ A cycle reads when CAL is high, or when EN is high and WE low. That one term sta
 | Sense nodes under VDD in writes and idle cycles (row sense_write_drop) | 1.08 mV | 1.04 mV | 18.3 mV | 1.08 mV | 0.80 mV |
 | Sense nodes apart at the start of a read (row sense_start_split) | 0.044 mV | 0.11 mV | 0.027 mV | 0.097 mV | 0.057 mV |
 
-These figures are from `signoff sim signoff/palcap.toml macro` at commit 853ddac (schematic periphery, extracted array), with 0 errors and 32 of 32 reads timed at every corner. The wordline's fall misses its 200 ps at ss and fs, because the far-end wordline itself takes about 200 ps from 90% to 10% of VDD there, and its hold behind SAE spreads by about 160 ps across the corners (see the design failures and `signoff/pending`). The lock codes are two steps above those before the third pass at tt, ss, ff and sf, one step at fs. Before the third pass the macro bench at commit 572da75 gave lock codes 8, 8, 8, 7 and 8, access 1.4911, 3.343, 1.172, 3.0549 and 2.426 ns, and 366.22 uW at tt.
+These figures are from `signoff sim signoff/palcap.toml macro` at commit 853ddac (schematic periphery, extracted array), with 0 errors and 32 of 32 reads timed at every corner, and `.ci/run` at commit be442d7, whose circuits are the same, printed the same figures. The wordline's fall misses its 200 ps at ss and fs, because the far-end wordline itself takes about 200 ps from 90% to 10% of VDD there, and its hold behind SAE spreads by about 160 ps across the corners (see the design failures and `signoff/pending`). The lock codes are two steps above those before the third pass at tt, ss, ff and sf, one step at fs. Before the third pass the macro bench at commit 572da75 gave lock codes 8, 8, 8, 7 and 8, access 1.4911, 3.343, 1.172, 3.0549 and 2.426 ns, and 366.22 uW at tt.
 
 The supply power by block was taken over the macro bench's power window at tt with `scripts/block_supply.py`, which gives each block's supply a 1 mOhm tap in a scratch copy of the core (`python3 scripts/block_supply.py macro --corner tt --blocks all`). The blocks add up to the bench's own total in both runs. The third pass changed the column "After" from the column "Before".
 
@@ -260,7 +260,7 @@ The hold leakage by block at ff before the second pass was 1.16 uA in the latche
 
 ![Read at ff](palcap_read_ff.png)
 
-The read plots are from the model reference deck run with `signoff sim tests/plots.toml plot_read` at ss and ff at commit 6fb2fef, whose latches, decoder and amplifiers had the long-channel sizes that were later returned. They show the last read of the run, with the wordline falling shortly after SAE and the bitlines left well above VSS.
+The read plots are from the model reference deck, run with `signoff sim tests/plots.toml plot_read --corner C` at ss and ff at commit 853ddac and plotted with `scripts/plots.py read --last-read`. They show the last read of the run: the wordline falls just after SAE, the read bitline stops near 0.3 V at ss, and the high bitline's dip at SAE, common to both bitlines, stays as the design review's F2 leaves it.
 
 ## Capacitor connection
 
@@ -277,7 +277,7 @@ Both rows are from `signoff sim signoff/palcap.toml qcrit qcrit_ratio --corner t
 
 Every figure is at the corner's process and its resistor and MIM corner. Rows without their own conditions run at each corner's supply and temperature, as listed under Calibration. The figures are listed in the order tt, ss, ff, sf, fs. One run printed the table and another made the plot below:
 
-- CI: `.ci/run` (`make test`) on a clean clone of commit 572da75, which ended in SIGNOFF PASS for `signoff/palcap.toml` and for `signoff/palcap_array.toml`. `scripts/compare_settings.py` compared its figures with those of the strict run of the integration-method comparison at commit 2f6b889, whose circuits are the same and whose benches changed the pins 1.7 ns after the falling edge: every lock code and calibration cycle count, wrong-bit count and row outside the macro and split benches agreed, access and power agreed within 0.1%, and the bitline split within 1.7 mV; the precharge gap at sf moved by 10 ps, the wordline's hold at sf by 1.3 ps, and the split bench's bitline levels at SAE, on single columns, by up to 37 mV in common (ss, -40 C).
+- CI: `.ci/run` (`make test`) on a clean clone of commit be442d7, which ended in SIGNOFF OPEN for `signoff/palcap.toml`, with the project's row wordline_fall missed at ss and fs and listed in `signoff/pending`, and in SIGNOFF PASS for `signoff/palcap_array.toml`. The critical charge, its ratio and the read SNM rows were not changed by the third pass, which changed the periphery alone.
 - Plots: the critical-charge plot below, from `make plots` at commit a7c5caf, which runs `signoff sim signoff/palcap.toml qcrit --corner C` and `signoff sim signoff/palcap.toml qcrit_ratio --corner C` at each corner.
 
 "Extracted" means Magic's extraction of the drawn array and cells (capacitance only) with the schematic periphery, "schematic" the schematic cells.
@@ -286,35 +286,35 @@ Every figure is at the corner's process and its resistor and MIM corner. Rows wi
 |---|---|---|---|---|---|---|---|
 | function_tt | wrong bits, checkerboard and inverse over all 16 words | 0 | 0 | tt | extracted | after | CI |
 | function | wrong bits, as above | 0 | 0, 0, 0, 0, 0 | each corner | extracted | after | CI |
-| read_access | CLK to slowest Q | at most 8 ns | 1.4911, 3.343, 1.172, 3.0549, 2.426 ns | each corner, 32 of 32 reads timed | extracted | after | CI |
-| power | supply power, alternating reads and writes at 50 MHz, calibration logic excluded | at most 400 uW at tt | 366.22 uW at tt, and 240.69, 449.23, 237.58 and 235.89 uW at the other corners, which the row does not cover | each corner | extracted | after | CI |
-| bitline_split | smallest bitline split at sense enable, worst column | at least 100 mV | -40 C: 632.9, 562.5, 545.6, 724.9, 464.9 mV; 85 C: 366.6, 383.2, 409.7, 457.1, 358.2 mV | 1.45 V | extracted | after | CI |
+| read_access | CLK to slowest Q | at most 8 ns | 1.6478, 3.663, 1.2853, 3.3133, 2.5959 ns | each corner, 32 of 32 reads timed | extracted | after | CI |
+| power | supply power, alternating reads and writes at 50 MHz, calibration logic excluded | at most 400 uW at tt | 361.16 uW at tt, and 230.83, 430.27, 222.71 and 227.50 uW at the other corners, which the row does not cover | each corner | extracted | after | CI |
+| bitline_split | smallest bitline split at sense enable, worst column | at least 100 mV | -40 C: 462.4, 519.6, 494.2, 645.1, 349.4 mV; 85 C: 332.7, 365.1, 355.1, 395.8, 281.2 mV | 1.45 V | extracted | after | CI |
 | qcrit | hold critical charge, worst node, state and polarity | at least 12 fC | 50.08, 54.73, 45.73, 53.79, 46.81 fC | 1.45 V, 85 C | extracted | none, cell alone | CI |
 | qcrit_stretch (stretch) | as qcrit | at least 16 fC | as qcrit, met | 1.45 V, 85 C | extracted | none, cell alone | CI |
 | qcrit_ratio | critical charge over that of palcap_cell_plain | at least 2 | 2.78, 3.15, 2.43, 3.17, 2.45 | 1.8 V, 27 C | extracted | none, cell alone | CI |
 | read_snm_mean | read SNM, mean of 100 mismatch samples | at least 30 mV | -40 C: 309.2, 321.9, 296.6, 261.1, 350.7 mV; 85 C: 308.3, 324.7, 291.7, 260.8, 350.3 mV | 1.45 V | extracted cell (DC, so the drawn devices alone) | none, cell alone | CI |
 | read_snm_sigma | read SNM, sigma of 100 mismatch samples | at most 173.75 mV | -40 C: 7.55, 7.49, 7.58, 7.55, 7.62 mV; 85 C: 7.44, 7.40, 7.45, 7.50, 7.41 mV | 1.45 V | extracted cell | none, cell alone | CI |
 | read_snm_4sigma (goal) | mean minus 4 sigma | at least 30 mV | -40 C: 279.0, 291.9, 266.3, 230.9, 320.2 mV; 85 C: 278.6, 295.1, 262.0, 230.8, 320.7 mV | 1.45 V | extracted cell | none, cell alone | CI |
-| model_access | model read access against the transistors | at most 15% | 1.498% (model 1.504 ns, transistors 1.4818 ns) | tt | model against extracted | after | CI |
+| model_access | model read access against the transistors | at most 15% | 1.458% (model 1.670 ns, transistors 1.646 ns) | tt | model against extracted | after | CI |
 | logic_bench | failed cases of the logic testbench around the model and of the RTL's own testbench | 0 | 0 of 42 | | model and RTL in Icarus | the calibration itself | CI |
 | logic_setup | worst setup slack of the routed calibration logic at 50 MHz | at least 0 ns | 0.2519 ns | ss_n40C_1v44, 5% derate | routed netlist | | CI |
 | logic_hold | worst hold slack of the routed calibration logic | at least 0 ns | 0.1705 ns | ff_n40C_1v95, 5% derate | routed netlist | | CI |
 | logic_route | router rule and antenna violations | 0 | 0 | | routed layout | | CI |
-| hold_leakage (stretch) | largest supply current of three hold states, clock stopped low | at most 1 uA at ff | 7.88 uA, missed | ff | extracted | none, lock code set in each state | CI |
+| hold_leakage (stretch) | largest supply current of three hold states, clock stopped low | at most 1 uA at ff | 0.219 uA, met | ff | extracted | none, lock code set in each state | CI |
 
-The read SNM is smallest at sf. The critical charge and its ratio are lowest at ff and fs, the two corners with low MIM capacitance. The hold leakage misses its stretch limit because the idle periphery still uses minimum channels.
+The read SNM is smallest at sf. The critical charge and its ratio are lowest at ff and fs, the two corners with low MIM capacitance. The hold leakage meets its stretch limit since the third pass chose each off PMOS's channel length (see Hold leakage by device).
 
 ### Project rows
 
-The project adds six rows, four for the blocks that calibration relies on and two that run the model at every corner. The offset bench takes its temperature from the corner and its supply from the row.
+The project adds these rows, four for the blocks that calibration relies on and two that run the model at every corner, together with the macro bench's rows on the read wordline, the lock code and the sense nodes, which are given under Power and read timing (wordline_hold, wordline_fall, precharge_gap, lock_code, sense_write_drop, sense_start_split). The offset bench takes its temperature from the corner and its supply from the row.
 
 | Row | Figure | Limit | Value | Conditions | Source | Calibration | Run |
 |---|---|---|---|---|---|---|---|
-| sense_offset_sigma | input offset sigma of palcap_sense, 30 samples | at most 15 mV | 8.51, 8.24, 8.73, 8.07, 8.87 mV | 1.45 V, corner temperature | schematic | none, block alone | CI |
-| replica_skew | smallest skew of palcap_sense_replica toward the wrong answer, 30 samples | at least 120 mV | 143.4, 131.0, 170.5, 134.8, 157.4 mV | 1.45 V, corner temperature | schematic | none, block alone | CI |
-| delay_step | mean step of the sense-enable delay line | 35 to 50 ps at tt | 47.44 ps (361.4 ps at code 0, 1072.9 ps at code 15) | tt | schematic | none, block alone | CI |
+| sense_offset_sigma | input offset sigma of palcap_sense, 30 samples | at most 15 mV | 7.60, 7.64, 7.77, 7.33, 7.86 mV | 1.45 V, corner temperature | schematic | none, block alone | CI |
+| replica_skew | smallest skew of palcap_sense_replica toward the wrong answer, 30 samples | at least 120 mV | 143.4, 129.5, 169.2, 128.1, 156.0 mV | 1.45 V, corner temperature | schematic | none, block alone | CI |
+| delay_step | mean step of the sense-enable delay line | 35 to 50 ps at tt | 47.79 ps (363.8 ps at code 0, 1080.7 ps at code 15) | tt | schematic | none, block alone | CI |
 | cosim_cycles | falling edges from reset release to READY for a first pass at code 5 | exactly 8 | 8 | tt | RTL in Icarus through d_cosim | the calibration itself | CI |
-| model_lock_code | model's lock code from the corner's own block decks | 2 to 12 | 8, 7, 8, 6, 8 | each corner | model | the calibration itself | CI |
+| model_lock_code | model's lock code from the corner's own block decks | 2 to 12 | 10, 9, 10, 9, 10 | each corner | model | the calibration itself | CI |
 | model_upset_check | wrong results of the model's upset check | 0 | 0 at every corner | each corner | model | none | CI |
 
 ### Critical charge

@@ -191,7 +191,7 @@ The replica skew grows with the overdrive, from 131 mV at ss, 1.45 V, -40 C to 2
 
 The critical charge is lowest with slow transistors and low MIM capacitance at 1.45 V and 85 C (43.96 fC extracted, 38.09 fC on the schematic with estimates at commit 65c981a), and the ratio over the plain cell is lowest there too (2.59).
 
-The macro and leak benches were not run at the crossings, and the split bench has not been rerun there since the replica column's loads changed (commit 81836ed).
+None of these crossing runs has been repeated since the third pass on the periphery (commit be442d7), whose amplifiers, delay line and channel lengths they simulate; `make crossings` was started on it and stopped before its clean-clone CI run, so the figures above are those of the earlier commits named. The macro and leak benches were not run at the crossings, and the split bench has not been rerun there since the replica column's loads changed (commit 81836ed).
 
 ## Planted faults
 

@@ -157,7 +157,7 @@ The model bench (`scripts/model_bench.py`, the command bench `model`) runs these
 
 ### Model sweep
 
-`make sweep` runs the model bench at each process corner over three supplies and three temperatures (`scripts/sweep.sh`, corners in `tests/sweep.toml`), each point with its own block decks and without the whole-macro reference, and `scripts/sweep_table.py` writes the table. The run below is `make sweep` at commit c8fd054, 45 points with 7 jobs. Every point ran, none locked with FAIL, and each upset check was met. The last column is the smallest strike of a 5 fC grid from 5 to 200 fC that flipped a stored bit.
+`make sweep` runs the model bench at each process corner over three supplies and three temperatures (`scripts/sweep.sh`, corners in `tests/sweep.toml`), each point with its own block decks and without the whole-macro reference, and `scripts/sweep_table.py` writes the table. The run below is `make sweep` at commit c8fd054, 45 points with 7 jobs, and has not been repeated since the third pass on the periphery (commit be442d7), which moved the lock codes up by one or two steps. Every point ran, none locked with FAIL, and each upset check was met. The last column is the smallest strike of a 5 fC grid from 5 to 200 fC that flipped a stored bit.
 
 | Process | VDD (V) | Temp (C) | Lock code | FAIL | Access (ns) | Step (ps) | Skew (mV) | Qcrit (fC) | First upset on a 5 fC grid (fC) | Upset check |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -125,14 +125,14 @@ xmpsa2 sae_n clk_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xmnsd1 sae_a sae_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpsd1 sae_a sae_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ SAE timing, 0.18 and narrower, so SAE's load split with ISO keeps the old edge
 xmnsd2 sae_b sae_a VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ drives the wider pull-up below
-xmpsd2 sae_b sae_a VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ on in hold
-xmnsa SAE sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpsd2 sae_b sae_a VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ on in hold; raises sae_b only at the clock's fall, so half the 5 before
+xmnsa SAE sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 for the 6 before, since the pass devices left SAE's load
 xmpsa SAE sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ SAE timing, 0.18 for the 12 at 0.25 that its load now needs
 
 * pass-gate line, NAND of sae_b and the read term
 * ISO follows SAE in a read, from the same stage, and is high in writes and idle cycles, so
 * the amplifiers' sense nodes keep their precharge level while the write drivers swing the bitlines.
-xmniso0 ISO sae_b iso_s VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmniso0 ISO sae_b iso_s VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ISO falls only at or after the clock's fall, so a narrow stack
 xmniso1 iso_s rd VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmpiso0 ISO sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.18 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ closes 34 pass devices with SAE's rise
 xmpiso1 ISO rd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ settles in the low phase

@@ -9,7 +9,7 @@ xmpr sr ISO BLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * sense-node precharge and equaliser
 * These restore the losing node after a read whose next access is a write, which leaves the
 * pass devices off for the whole low phase.
-xmpcl sl PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in hold
+xmpcl sl PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in hold; minimum, about 10 fF in a 10 ns low phase
 xmpcr sr PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in hold
 xmpeq sl PRE_N sr VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in hold
 

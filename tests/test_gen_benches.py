@@ -324,16 +324,8 @@ class LeakControl(unittest.TestCase):
                 "cmid mid 0 1f", ".ic v(vdd)={vdd} v(vdd_array)={vdd} v(mid)=0", ".control"]
         for number in range(1, states + 1):
             deck += gen_benches.state_lines(number, defined)
-        deck += ["echo idle_ua = $idle", ".endc", ".end", ""]
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "control.sp"
-            path.write_text("\n".join(deck))
-            result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
-        values = {}
-        for line in result.stdout.splitlines():
-            words = line.split()
-            if len(words) == 3 and words[1] == "=":
-                values[words[0]] = float(words[2])
+        deck += ["echo idle_ua = $idle", ".endc", ".end"]
+        values, result = run_ngspice(deck)
         self.assertIn("idle_ua", values, result.stdout + result.stderr)
         return values, [line for line in result.stdout.splitlines() if line.startswith("Error:")]
 
@@ -354,8 +346,8 @@ class LeakControl(unittest.TestCase):
         self.assertIn("Error: only 1 of the 2 defined nodes of state1 are in the circuit", errors)
 
 
-def run_control(deck_lines):
-    """Run a control check through ngspice, with the figures it printed and its error lines."""
+def run_ngspice(deck_lines):
+    """Run a deck through ngspice, with the "name = number" figures it printed and its result."""
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "control.sp"
         path.write_text("\n".join(deck_lines) + "\n")
@@ -365,6 +357,12 @@ def run_control(deck_lines):
         words = line.split()
         if len(words) == 3 and words[1] == "=":
             values[words[0]] = float(words[2])
+    return values, result
+
+
+def run_control(deck_lines):
+    """Run a control check through ngspice, with the figures it printed and its error lines."""
+    values, result = run_ngspice(deck_lines)
     errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
     return values, errors
 

@@ -153,3 +153,6 @@ The decoder's 10 um wordline pull-ups at 0.25 um kept the lock code at 8 on thei
 
 ## Read wordline stop that could not be made to track SAE at every corner
 Scratch runs of a short read deck at fixed codes, outside the product, tried two more ways to meet the 200 ps window after SAE for the far-end wordline's fall. A row gate with a 2 um PMOS on WLEN and a 3 um driver pull-down cut the fall from 90% to 10% of VDD at ss from about 200 to 130 ps, but the stop from sae_n then let the wordline fall 70 ps before SAE passed 90% at sf and 125 ps after it at fs, so the hold row fails at sf whenever the fall row is met at fs. A stop taken from SAE itself, through a NAND with wlen_a, held the wordline 430 ps behind SAE at ss. The path from sae_n to the wordline has three PMOS and three NMOS transitions against two PMOS and one NMOS from sae_n to SAE, so the skewed corners pull the two apart by about 190 ps. Meeting the window needs a pull-down on each wordline driven from a copy of SAE's last stage, with the drivers' supply held off until WLEN has fallen, so the row wordline_fall stays open.
+
+## Lock codes two steps above those before the third pass
+The third pass was to keep every lock code within one step of those before it (8, 8, 8, 7 and 8 at tt, ss, ff, sf and fs). The stop from sae_n alone moved tt, ff and fs to 9 (`signoff sim` at commit 33448d1), and the wordline pull-ups at 0.18 um, which rise 24 ps later at tt and 63 ps later at ss than at 0.15 um in a scratch read deck, took the codes to 10, 10, 10, 9 and 9 (`.ci/run` at commit be442d7). Every row still holds, lock_code's 12 included, but access at tt grew from 1.4911 to 1.6478 ns and the array's power with it. Row gates with 2.52 um address devices brought the wordline's rise within 2 ps at tt and 18 ps at ss of the 0.15 um drivers in the same scratch deck; they have not been run in the macro bench, and the item stands in `signoff/pending`.

@@ -28,7 +28,7 @@ You present A, D, WE and EN while CLK is low, and the macro samples them at the 
 | Parameter | Value | Conditions | Source |
 |---|---|---|---|
 | Clock frequency | 50 MHz | every corner | specification |
-| Read access, CLK rising to slowest Q at VDD/2 | 1.172 to 3.343 ns, at most 8 ns | five corners, after calibration | macro bench (Specification table) |
+| Read access, CLK rising to slowest Q at VDD/2 | 1.2853 to 3.663 ns, at most 8 ns | five corners, after calibration | macro bench (Specification table) |
 | Input setup to CLK rising | not yet characterised | | see note |
 | Input hold after CLK rising | not yet characterised | | see note |
 | Q valid | from the read access time until the next read's access | | macro bench |
@@ -37,17 +37,17 @@ Note that the setup and hold times of A, D, WE and EN have not been measured. Th
 
 ### Calibration
 
-While READY is low the state machine holds CAL high, which forces a read of the word on A in every cycle. The testbenches hold A at 0 and every other input low from reset release until READY rises, and you should do the same. At each falling edge the state machine samples the replica amplifier and steps the delay code. The first passing code is raised by one step and locked, and READY rises. Calibration takes the lock code plus two falling edges after reset release, which was 9 or 10 cycles at the five corners. If code 15 is the first to pass or no code passes, code 15 is locked and FAIL rises with READY. A new reset starts a new calibration.
+While READY is low the state machine holds CAL high, which forces a read of the word on A in every cycle. The testbenches hold A at 0 and every other input low from reset release until READY rises, and you should do the same. At each falling edge the state machine samples the replica amplifier and steps the delay code. The first passing code is raised by one step and locked, and READY rises. Calibration takes the lock code plus two falling edges after reset release, which was 11 or 12 cycles at the five corners. If code 15 is the first to pass or no code passes, code 15 is locked and FAIL rises with READY. A new reset starts a new calibration.
 
 | Corner | Process | VDD | Temperature | Lock code | Calibration cycles |
 |---|---|---|---|---|---|
-| tt | tt | 1.8 V | 27 C | 8 | 10 |
-| ss | ss | 1.45 V | -40 C | 8 | 10 |
-| ff | ff | 1.95 V | 85 C | 8 | 10 |
-| sf | sf | 1.45 V | -40 C | 7 | 9 |
-| fs | fs | 1.45 V | 85 C | 8 | 10 |
+| tt | tt | 1.8 V | 27 C | 10 | 12 |
+| ss | ss | 1.45 V | -40 C | 10 | 12 |
+| ff | ff | 1.95 V | 85 C | 10 | 12 |
+| sf | sf | 1.45 V | -40 C | 9 | 11 |
+| fs | fs | 1.45 V | 85 C | 9 | 11 |
 
-The lock codes and cycles were printed by the macro bench in `.ci/run` at commit 572da75, with the extracted array and cells and the schematic periphery, and are the same as those of the strict run of the integration-method comparison at commit 2f6b889, before the benches' pins moved to the falling edge (the verification notes). The ss and sf corners take high resistance and capacitance, the ff and fs corners low.
+The lock codes and cycles were printed by the macro bench in the clean-clone `.ci/run` of commit be442d7. The ss and sf corners take high resistance and capacitance, the ff and fs corners low.
 
 ### Hold
 
